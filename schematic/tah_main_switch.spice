@@ -1,0 +1,14 @@
+* Main sampling switch
+* One nfet_g5v0d10v5 of eight 5 um fingers, L 0.5 um, body on vss.
+* Each finger is its own kit device, so the finger count is explicit.
+
+.subckt tah_main_switch vin gate vout vss
+XM1 vout gate vin vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5
+XM2 vout gate vin vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5
+XM3 vout gate vin vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5
+XM4 vout gate vin vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5
+XM5 vout gate vin vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5
+XM6 vout gate vin vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5
+XM7 vout gate vin vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5
+XM8 vout gate vin vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5
+.ends tah_main_switch

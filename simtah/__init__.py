@@ -1,0 +1,1 @@
+"""simtah: SKY130 track-and-hold layout primitives, cells and measurements."""

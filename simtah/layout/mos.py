@@ -1,0 +1,188 @@
+"""Thick-oxide MOS transistors.
+
+One generator draws nfet_g5v0d10v5 and pfet_g5v0d10v5 devices as rows of
+vertical gates on one diffusion. Real fingers alternate source and drain
+strips, starting and ending with source when the finger count is even. A
+dummy gate at each end sits between the outer strip and an end strip, and
+both strips and the dummy gate join the outer strip's net. The dummy is
+therefore a fully shorted device, which LVS drops and which only adds
+capacitance to that net.
+
+Straps are metal 1 combs. The source comb runs below the diffusion and the
+drain comb above it. The gates are contacted at their top ends and strapped
+on metal 2 between the diffusion and the drain comb. The caller connects
+the combs and the gate strap to the outside world.
+"""
+
+from dataclasses import dataclass
+
+from simtah.layout import shapes, tech
+from simtah.layout.shapes import LayoutError, box, cut_array, via_stack
+
+
+@dataclass
+class Mos:
+    """Where a drawn transistor can be reached, all boxes in nm."""
+
+    source_comb: tuple
+    drain_comb: tuple
+    gate_strap: tuple
+    diffusion: tuple
+    outline: tuple
+    fingers: int
+    width: int
+    length: int
+
+
+def check_parameters(kind, width, length, fingers):
+    """Raise LayoutError for a size the kit or the generator cannot draw."""
+    if kind not in ("n", "p"):
+        raise LayoutError(f"MOS kind must be 'n' or 'p', not {kind!r}")
+    if not isinstance(fingers, int) or fingers < 1:
+        raise LayoutError(f"finger count must be a whole number of at least 1, not {fingers!r}")
+    if width < tech.DIFFTAP_2_GATE_WIDTH_HV:
+        raise LayoutError(
+            f"finger width {width} nm is below the kit's least "
+            f"{tech.DIFFTAP_2_GATE_WIDTH_HV} nm for a g5v0d10v5 device")
+    if length < tech.GATE_LENGTH_HV:
+        raise LayoutError(
+            f"gate length {length} nm is below the kit's least "
+            f"{tech.GATE_LENGTH_HV} nm for a g5v0d10v5 device")
+    shapes.on_grid(width, length)
+
+
+def draw_mos(cell, kind, width, length, fingers, dummies=True):
+    """Draw a thick-oxide transistor with its diffusion from (0, 0).
+
+    width is the width of one finger and length the gate length, both in nm.
+    Implants and the thick-oxide marker are drawn here; the well and the
+    guard ring are the caller's, around the returned outline.
+    """
+    check_parameters(kind, width, length, fingers)
+    strip = tech.SD_WIDTH
+    pitch = strip + length
+    head = tech.POLY_HEAD_N if kind == "n" else tech.POLY_HEAD_P
+    contact_offset = head - tech.LICON_8A_POLY_ENCLOSURE - tech.LICON_1_SIZE
+
+    # Lay out strips and gates along x
+    ends = 1 if dummies else 0
+    strip_count = fingers + 1 + 2 * ends
+    strip_left = [index * pitch for index in range(strip_count)]
+    gate_left = [x + strip for x in strip_left[:-1]]
+    real_strips = list(range(ends, ends + fingers + 1))
+    real_gates = list(range(ends, ends + fingers))
+    dummy_gates = [0, strip_count - 2] if dummies else []
+
+    def strip_net(index):
+        real = min(max(index, real_strips[0]), real_strips[-1]) - ends
+        return "source" if real % 2 == 0 else "drain"
+
+    total = strip_left[-1] + strip
+
+    # Diffusion and implants
+    box(cell, tech.DIFF, 0, 0, total, width)
+    implant = tech.NSDM if kind == "n" else tech.PSDM
+    box(cell, implant, -tech.NSD_5A_ENCLOSURE, -tech.NSD_5A_ENCLOSURE,
+        total + tech.NSD_5A_ENCLOSURE, width + tech.NSD_5A_ENCLOSURE)
+    if kind == "n":
+        box(cell, tech.HVNTM, -tech.HVNTM_4_ENCLOSURE, -tech.HVNTM_4_ENCLOSURE,
+            total + tech.HVNTM_4_ENCLOSURE, width + tech.HVNTM_4_ENCLOSURE)
+
+    # Comb heights, chosen so each comb holds one row of via1
+    comb_height = 290
+    source_comb_top = -(contact_offset - tech.MET1_5_ADJACENT_ENCLOSURE)
+    source_comb = (strip_left[0], source_comb_top - comb_height,
+                   total, source_comb_top)
+    strip_contact_bottom = source_comb_top + tech.MET1_2_SPACING + tech.MET1_5_ADJACENT_ENCLOSURE
+    strip_contact_bottom = max(strip_contact_bottom, tech.LICON_5A_DIFF_ENCLOSURE)
+    strip_contact_top = width - 140
+
+    gate_pad_bottom = width + contact_offset - 45
+    gate_pad_top = gate_pad_bottom + 320
+    drain_comb_bottom = gate_pad_top + tech.MET1_2_SPACING
+    drain_comb = (strip_left[0], drain_comb_bottom, total, drain_comb_bottom + comb_height)
+
+    # Source and drain strips: licons, li, mcons and a metal 1 stripe
+    for index, left in enumerate(strip_left):
+        right = left + strip
+        licon_left = left + (strip - tech.LICON_1_SIZE) // 2
+        licon_right = licon_left + tech.LICON_1_SIZE
+        count = cut_array(cell, tech.LICON, (licon_left, strip_contact_bottom - 40,
+                                             licon_right, strip_contact_top),
+                          tech.LICON_1_SIZE, tech.LICON_2_SPACING, 0, 40)
+        if count < 1:
+            raise LayoutError("no contact fits in a source or drain strip")
+        li_bottom = strip_contact_bottom - 40 - tech.LI_5_ADJACENT_ENCLOSURE
+        li_top = strip_contact_top + tech.LI_5_ADJACENT_ENCLOSURE
+        box(cell, tech.LI, licon_left, li_bottom, licon_right, li_top)
+        cut_array(cell, tech.MCON, (licon_left, strip_contact_bottom, licon_right, li_top),
+                  tech.CT_1_SIZE, tech.CT_2_SPACING, 0, 0)
+        metal_left = licon_left - tech.MET1_4_ENCLOSURE
+        metal_right = licon_right + tech.MET1_4_ENCLOSURE
+        if strip_net(index) == "source":
+            box(cell, tech.MET1, metal_left, source_comb[1], metal_right,
+                li_top + tech.MET1_5_ADJACENT_ENCLOSURE)
+        else:
+            box(cell, tech.MET1, metal_left, strip_contact_bottom - tech.MET1_5_ADJACENT_ENCLOSURE,
+                metal_right, drain_comb[3])
+
+    # Real gates: poly from the far side to a contacted head, strapped on metal 2
+    for index in real_gates:
+        left = gate_left[index]
+        box(cell, tech.POLY, left, -tech.POLY_8_EXTENSION, left + length, width + head)
+        center = left + length // 2
+        box(cell, tech.LICON, center - 85, width + contact_offset,
+            center + 85, width + contact_offset + tech.LICON_1_SIZE)
+        via_stack(cell, (center - 130, gate_pad_bottom, center + 130, gate_pad_top), "li", "met2")
+    first = gate_left[real_gates[0]] + length // 2 - 130
+    last = gate_left[real_gates[-1]] + length // 2 + 130
+    # Reach past the outer head contacts for li.5 on two adjacent edges
+    reach = tech.LICON_1_SIZE // 2 + tech.LI_5_ADJACENT_ENCLOSURE - 130
+    box(cell, tech.LI, first - reach, width + contact_offset, last + reach,
+        width + contact_offset + tech.LICON_1_SIZE + tech.LI_5_ADJACENT_ENCLOSURE)
+    gate_strap = (first, gate_pad_bottom, last, gate_pad_top)
+    box(cell, tech.MET2, *gate_strap)
+    npc_low = width + contact_offset - tech.LICON_15_NPC_ENCLOSURE
+    npc_high = width + contact_offset + tech.LICON_1_SIZE + tech.LICON_15_NPC_ENCLOSURE
+    box(cell, tech.NPC, gate_left[real_gates[0]], npc_low,
+        gate_left[real_gates[-1]] + length, npc_high)
+
+    # Dummy gates: contacted on the side of the comb their outer strip joins
+    for index in dummy_gates:
+        left = gate_left[index]
+        center = left + length // 2
+        neighbour = index if index == 0 else index + 1
+        if strip_net(neighbour) == "source":
+            box(cell, tech.POLY, left, -head, left + length, width + tech.POLY_8_EXTENSION)
+            contact = (center - 85, -contact_offset - tech.LICON_1_SIZE, center + 85, -contact_offset)
+            box(cell, tech.LICON, *contact)
+            box(cell, tech.LI, contact[0] - tech.LI_5_ADJACENT_ENCLOSURE,
+                contact[1] - tech.LI_5_ADJACENT_ENCLOSURE,
+                contact[2] + tech.LI_5_ADJACENT_ENCLOSURE, contact[3])
+            box(cell, tech.MCON, *contact)
+            box(cell, tech.NPC, left, contact[1] - tech.LICON_15_NPC_ENCLOSURE,
+                left + length, contact[3] + tech.LICON_15_NPC_ENCLOSURE)
+        else:
+            box(cell, tech.POLY, left, -tech.POLY_8_EXTENSION, left + length, width + head)
+            contact = (center - 85, width + contact_offset, center + 85,
+                       width + contact_offset + tech.LICON_1_SIZE)
+            box(cell, tech.LICON, *contact)
+            box(cell, tech.LI, contact[0] - tech.LI_5_ADJACENT_ENCLOSURE, contact[1],
+                contact[2] + tech.LI_5_ADJACENT_ENCLOSURE,
+                contact[3] + tech.LI_5_ADJACENT_ENCLOSURE)
+            box(cell, tech.MCON, *contact)
+            box(cell, tech.MET1, contact[0] - tech.MET1_4_ENCLOSURE, contact[1] - tech.MET1_5_ADJACENT_ENCLOSURE,
+                contact[2] + tech.MET1_4_ENCLOSURE, drain_comb[3])
+            box(cell, tech.NPC, left, contact[1] - tech.LICON_15_NPC_ENCLOSURE,
+                left + length, contact[3] + tech.LICON_15_NPC_ENCLOSURE)
+
+    # Combs, each with a row of via1 to metal 2 along its length
+    via_stack(cell, source_comb, "met1", "met2")
+    via_stack(cell, drain_comb, "met1", "met2")
+
+    # Outline of everything but the implants, for the caller's ring
+    lowest_npc = -(contact_offset + tech.LICON_1_SIZE + tech.LICON_15_NPC_ENCLOSURE)
+    outline = (0, min(source_comb[1], lowest_npc), total, drain_comb[3])
+    return Mos(source_comb=source_comb, drain_comb=drain_comb, gate_strap=gate_strap,
+               diffusion=(0, 0, total, width), outline=outline,
+               fingers=fingers, width=width, length=length)

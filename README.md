@@ -1,0 +1,55 @@
+# simtah
+
+simtah is a Python library of SKY130 layout primitives, the track-and-hold
+blocks built from them, and the measurement code that proves each block. You
+use it to characterise a data-converter front end without redrawing the
+bootstrapped switch, the MIM hold capacitor or the guard rings on every chip.
+
+The first block is a single-ended bootstrapped track-and-hold (`tah`) that
+samples a 2 Vpp input at 10 MS/s onto a 2 pF MIM hold capacitor from a 3.3 V
+supply. Its specification is `signoff/tah.limits.toml`.
+
+## Commands
+
+| Command | What it does |
+|---|---|
+| `make` | builds every layout from its generator into `build/gds/` and runs `signoff run signoff/tah.toml` |
+| `make test` | runs the pytest suite, builds the layouts, runs `signoff run signoff/tah.toml` whole and prints `signoff/pending` |
+
+`make test` is the test command that CI runs through `.ci/run`. The build
+writes only under `build/`.
+
+## Sign-off
+
+Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. A last
+line of `SIGNOFF OPEN` means that everything that failed is on the list in
+`signoff/pending`, which names every figure not met yet and every part of the
+specification not built yet. No release is cut while that list holds a row.
+
+## Tools
+
+| Tool | Used for |
+|---|---|
+| `signoff` | the project's sign-off: DRC, LVS, extraction and the specification at every corner |
+| KLayout and its Python module `klayout` | layout generators, the kit's DRC deck |
+| Magic | extraction, Magic's full DRC rules |
+| Netgen | LVS |
+| ngspice | the benches |
+| Python 3.11 or newer, `make` | the build |
+| the SKY130 kit in `$PDK_ROOT` (`sky130A`) | layers, rules and models |
+
+`.ci/run` installs the Debian and PyPI packages the project uses and creates
+the virtual environment in `build/venv`. The EDA tools and the kit are the
+machine's own, and `.ci/run` stops at once if one is missing.
+
+## Layout
+
+| Path | Contents |
+|---|---|
+| `simtah/layout/` | layer table and rule values, boxes and via stacks, thick-oxide MOS, guard rings, MIM units and arrays |
+| `simtah/cells/` | the cells `tah_hold` and `tah_main_switch`; `python -m simtah.cells OUTDIR` writes their GDS |
+| `schematic/` | hand-written SPICE subcircuits of each cell |
+| `benches/` | ngspice decks |
+| `signoff/` | configuration, locked specification, pending list |
+| `tests/` | pytest tests of the generators |
+| `docs/` | review table and time budget |
