@@ -15,14 +15,14 @@ CELLS = [tah_hold, tah_main_switch]
 
 
 def draw_in_new_cell(function, *arguments, **keywords):
-    """Call a generator on an empty cell and return its layout and the cell.
+    """Call a generator on an empty cell; return the layout, the cell and the result.
 
     The layout is returned too because the cell dies with it.
     """
     layout = shapes.new_layout()
     cell = layout.create_cell("probe")
-    function(cell, *arguments, **keywords)
-    return layout, cell
+    result = function(cell, *arguments, **keywords)
+    return layout, cell, result
 
 
 def labels_on_metal(layout):
@@ -50,7 +50,7 @@ def labels_on_metal(layout):
 def test_mos_accepts_the_least_sizes():
     print("drawing the least thick-oxide NMOS and PMOS")
     for kind in ("n", "p"):
-        layout, cell = draw_in_new_cell(mos.draw_mos, kind, tech.DIFFTAP_2_GATE_WIDTH_HV,
+        layout, cell, _ = draw_in_new_cell(mos.draw_mos, kind, tech.DIFFTAP_2_GATE_WIDTH_HV,
                                         tech.GATE_LENGTH_HV, 1)
         assert not cell.bbox().empty()
 
@@ -82,7 +82,7 @@ def test_switch_cell_rejects_zero_fingers():
 def test_mos_counts_fingers_and_dummies():
     print("counting gates over diffusion for 1 to 4 fingers")
     for fingers in (1, 2, 3, 4):
-        layout, cell = draw_in_new_cell(mos.draw_mos, "n", 1000, 500, fingers)
+        layout, cell, _ = draw_in_new_cell(mos.draw_mos, "n", 1000, 500, fingers)
         poly = kdb.Region(cell.shapes(layout.find_layer(*tech.POLY)))
         diffusion = kdb.Region(cell.shapes(layout.find_layer(*tech.DIFF)))
         gates = (poly & diffusion).merged()
@@ -92,10 +92,19 @@ def test_mos_counts_fingers_and_dummies():
         assert widths == {1000} and lengths == {500}
 
 
+def test_mos_draws_one_shield_per_real_finger():
+    print("counting shields for 1 to 4 fingers")
+    for fingers in (1, 2, 3, 4):
+        _, _, drawn = draw_in_new_cell(mos.draw_mos, "n", 1000, 500, fingers, shields=True)
+        assert len(drawn.shields) == fingers
+    _, _, drawn = draw_in_new_cell(mos.draw_mos, "n", 1000, 500, 4)
+    assert drawn.shields == []
+
+
 # MIM parameters
 
 def test_mim_accepts_the_least_side():
-    layout, cell = draw_in_new_cell(mim.draw_mim_unit, tech.CAPM_UNIT_MINIMUM, 0, 0)
+    layout, cell, _ = draw_in_new_cell(mim.draw_mim_unit, tech.CAPM_UNIT_MINIMUM, 0, 0)
     assert cell.bbox().width() == tech.CAPM_UNIT_MINIMUM
 
 

@@ -3,7 +3,9 @@
 tah_main_switch is one nfet_g5v0d10v5 drawn as parallel fingers with a
 dummy gate at each end, inside a closed p+ substrate ring on vss. The finger
 width is a parameter because the fft bench sets the switch size for SFDR.
-Ports vin, vout and gate leave the ring on metal 2; vss is the ring's metal 1.
+Ports vin, vout and gate leave the ring on metal 2, and vss is the ring's
+metal 1. Shields over the gates run down onto the ring, so that the source
+and drain stripes never face each other while the switch holds.
 """
 
 from simtah.layout import rings, shapes, tech
@@ -11,7 +13,7 @@ from simtah.layout.mos import draw_mos
 
 NAME = "tah_main_switch"
 PORTS = ["vin", "gate", "vout", "vss"]
-DEFAULTS = {"width": 5000, "length": 500, "fingers": 8}
+DEFAULTS = {"width": 5000, "length": 500, "fingers": 8, "shields": True}
 
 # Room between the device and the ring for metal spacing
 MARGIN = 300
@@ -19,11 +21,12 @@ ESCAPE_WIDTH = 1000
 PIN_LENGTH = 1000
 
 
-def build(width=DEFAULTS["width"], length=DEFAULTS["length"], fingers=DEFAULTS["fingers"]):
+def build(width=DEFAULTS["width"], length=DEFAULTS["length"], fingers=DEFAULTS["fingers"],
+          shields=DEFAULTS["shields"]):
     """Return a layout holding the tah_main_switch cell."""
     layout = shapes.new_layout()
     cell = layout.create_cell(NAME)
-    mos = draw_mos(cell, "n", width, length, fingers)
+    mos = draw_mos(cell, "n", width, length, fingers, shields=shields)
 
     # Ring: at least the kit's tap clearance from diffusion
     left, bottom, right, top = mos.outline
@@ -33,6 +36,10 @@ def build(width=DEFAULTS["width"], length=DEFAULTS["length"], fingers=DEFAULTS["
     frame = (outer[0] - tech.HVI_ENCLOSURE, outer[1] - tech.HVI_ENCLOSURE,
              outer[2] + tech.HVI_ENCLOSURE, outer[3] + tech.HVI_ENCLOSURE)
     shapes.box(cell, tech.HVI, *frame)
+
+    # Shields down onto the ring's bottom side
+    for shield in mos.shields:
+        shapes.box(cell, tech.MET1, shield[0], hole[1], shield[2], shield[1])
 
     # Source comb down to vin
     comb = mos.source_comb

@@ -8,16 +8,32 @@ both strips and the dummy gate join the outer strip's net. The dummy is
 therefore a fully shorted device, which LVS drops and which only adds
 capacitance to that net.
 
-Straps are metal 1 combs. The source comb runs below the diffusion and the
-drain comb above it. The gates are contacted at their top ends and strapped
-on metal 2 between the diffusion and the drain comb. The caller connects
-the combs and the gate strap to the outside world.
+Straps. Each strip has a metal 1 stripe. The source stripes drop below the
+diffusion onto a metal 2 comb, and the drain stripes rise above it into a
+metal 1 and metal 2 comb. The gates are contacted at their top ends and
+strapped on metal 2 between the diffusion and the drain comb.
+
+Shields. Facing source and drain stripes couple the input to the hold node
+when the switch is off. With shields on, a metal 1 stripe runs over every
+real gate between them, from just below the gate contacts down past the
+source comb. The caller ties the shields to its vss metal below the device.
 """
 
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 
 from simtah.layout import shapes, tech
 from simtah.layout.shapes import LayoutError, box, cut_array, via_stack
+
+# Metal 1 widths of a strip stripe, a via1 landing and a shield
+STRIPE_WIDTH = tech.CT_1_SIZE + 2 * tech.MET1_4_ENCLOSURE
+LANDING_WIDTH = tech.VIA_1A_SIZE + 2 * tech.VIA_4A_MET1_ENCLOSURE
+LANDING_HEIGHT = tech.VIA_1A_SIZE + 2 * tech.VIA_5A_MET1_ADJACENT_ENCLOSURE
+SHIELD_WIDTH = STRIPE_WIDTH
+
+# Gate contact pads: li to metal 2, as wide as the stripes' spacing allows
+GATE_PAD_HALF_WIDTH = 130
+GATE_PAD_HEIGHT = 320
+COMB_HEIGHT = 290
 
 
 @dataclass
@@ -32,6 +48,7 @@ class Mos:
     fingers: int
     width: int
     length: int
+    shields: list = field(default_factory=list)
 
 
 def check_parameters(kind, width, length, fingers):
@@ -51,7 +68,7 @@ def check_parameters(kind, width, length, fingers):
     shapes.on_grid(width, length)
 
 
-def draw_mos(cell, kind, width, length, fingers, dummies=True):
+def draw_mos(cell, kind, width, length, fingers, dummies=True, shields=False):
     """Draw a thick-oxide transistor with its diffusion from (0, 0).
 
     width is the width of one finger and length the gate length, both in nm.
@@ -72,12 +89,14 @@ def draw_mos(cell, kind, width, length, fingers, dummies=True):
     real_strips = list(range(ends, ends + fingers + 1))
     real_gates = list(range(ends, ends + fingers))
     dummy_gates = [0, strip_count - 2] if dummies else []
+    total = strip_left[-1] + strip
 
     def strip_net(index):
         real = min(max(index, real_strips[0]), real_strips[-1]) - ends
         return "source" if real % 2 == 0 else "drain"
 
-    total = strip_left[-1] + strip
+    def middle(index, lefts, size):
+        return lefts[index] + size // 2
 
     # Diffusion and implants
     box(cell, tech.DIFF, 0, 0, total, width)
@@ -88,101 +107,120 @@ def draw_mos(cell, kind, width, length, fingers, dummies=True):
         box(cell, tech.HVNTM, -tech.HVNTM_4_ENCLOSURE, -tech.HVNTM_4_ENCLOSURE,
             total + tech.HVNTM_4_ENCLOSURE, width + tech.HVNTM_4_ENCLOSURE)
 
-    # Comb heights, chosen so each comb holds one row of via1
-    comb_height = 290
+    # Heights below and above the diffusion
     source_comb_top = -(contact_offset - tech.MET1_5_ADJACENT_ENCLOSURE)
-    source_comb = (strip_left[0], source_comb_top - comb_height,
-                   total, source_comb_top)
-    strip_contact_bottom = source_comb_top + tech.MET1_2_SPACING + tech.MET1_5_ADJACENT_ENCLOSURE
-    strip_contact_bottom = max(strip_contact_bottom, tech.LICON_5A_DIFF_ENCLOSURE)
+    source_comb = (0, source_comb_top - LANDING_HEIGHT, total, source_comb_top)
+    strip_contact_bottom = max(source_comb_top + tech.MET1_2_SPACING + tech.MET1_5_ADJACENT_ENCLOSURE,
+                               tech.LICON_5A_DIFF_ENCLOSURE)
     strip_contact_top = width - 140
-
     gate_pad_bottom = width + contact_offset - 45
-    gate_pad_top = gate_pad_bottom + 320
+    gate_pad_top = gate_pad_bottom + GATE_PAD_HEIGHT
     drain_comb_bottom = gate_pad_top + tech.MET1_2_SPACING
-    drain_comb = (strip_left[0], drain_comb_bottom, total, drain_comb_bottom + comb_height)
+    drain_comb = (0, drain_comb_bottom, total, drain_comb_bottom + COMB_HEIGHT)
 
     # Source and drain strips: licons, li, mcons and a metal 1 stripe
     for index, left in enumerate(strip_left):
-        right = left + strip
-        licon_left = left + (strip - tech.LICON_1_SIZE) // 2
+        center = middle(index, strip_left, strip)
+        licon_left = center - tech.LICON_1_SIZE // 2
         licon_right = licon_left + tech.LICON_1_SIZE
-        count = cut_array(cell, tech.LICON, (licon_left, strip_contact_bottom - 40,
-                                             licon_right, strip_contact_top),
-                          tech.LICON_1_SIZE, tech.LICON_2_SPACING, 0, 40)
-        if count < 1:
-            raise LayoutError("no contact fits in a source or drain strip")
+        cut_array(cell, tech.LICON, (licon_left, strip_contact_bottom - 40,
+                                     licon_right, strip_contact_top),
+                  tech.LICON_1_SIZE, tech.LICON_2_SPACING, 0, 40)
         li_bottom = strip_contact_bottom - 40 - tech.LI_5_ADJACENT_ENCLOSURE
         li_top = strip_contact_top + tech.LI_5_ADJACENT_ENCLOSURE
         box(cell, tech.LI, licon_left, li_bottom, licon_right, li_top)
         cut_array(cell, tech.MCON, (licon_left, strip_contact_bottom, licon_right, li_top),
                   tech.CT_1_SIZE, tech.CT_2_SPACING, 0, 0)
-        metal_left = licon_left - tech.MET1_4_ENCLOSURE
-        metal_right = licon_right + tech.MET1_4_ENCLOSURE
+        half = STRIPE_WIDTH // 2
         if strip_net(index) == "source":
-            box(cell, tech.MET1, metal_left, source_comb[1], metal_right,
+            box(cell, tech.MET1, center - half, source_comb[1], center + half,
                 li_top + tech.MET1_5_ADJACENT_ENCLOSURE)
+            landing = (center - LANDING_WIDTH // 2, source_comb[1],
+                       center + LANDING_WIDTH // 2, source_comb[3])
+            via_stack(cell, landing, "met1", "met2")
         else:
-            box(cell, tech.MET1, metal_left, strip_contact_bottom - tech.MET1_5_ADJACENT_ENCLOSURE,
-                metal_right, drain_comb[3])
+            box(cell, tech.MET1, center - half, strip_contact_bottom - tech.MET1_5_ADJACENT_ENCLOSURE,
+                center + half, drain_comb[3])
 
     # Real gates: poly from the far side to a contacted head, strapped on metal 2
     for index in real_gates:
         left = gate_left[index]
+        center = middle(index, gate_left, length)
         box(cell, tech.POLY, left, -tech.POLY_8_EXTENSION, left + length, width + head)
-        center = left + length // 2
         box(cell, tech.LICON, center - 85, width + contact_offset,
             center + 85, width + contact_offset + tech.LICON_1_SIZE)
-        via_stack(cell, (center - 130, gate_pad_bottom, center + 130, gate_pad_top), "li", "met2")
-    first = gate_left[real_gates[0]] + length // 2 - 130
-    last = gate_left[real_gates[-1]] + length // 2 + 130
+        via_stack(cell, (center - GATE_PAD_HALF_WIDTH, gate_pad_bottom,
+                         center + GATE_PAD_HALF_WIDTH, gate_pad_top), "li", "met2")
+    first = middle(real_gates[0], gate_left, length) - GATE_PAD_HALF_WIDTH
+    last = middle(real_gates[-1], gate_left, length) + GATE_PAD_HALF_WIDTH
+
     # Reach past the outer head contacts for li.5 on two adjacent edges
-    reach = tech.LICON_1_SIZE // 2 + tech.LI_5_ADJACENT_ENCLOSURE - 130
+    reach = tech.LICON_1_SIZE // 2 + tech.LI_5_ADJACENT_ENCLOSURE - GATE_PAD_HALF_WIDTH
     box(cell, tech.LI, first - reach, width + contact_offset, last + reach,
         width + contact_offset + tech.LICON_1_SIZE + tech.LI_5_ADJACENT_ENCLOSURE)
     gate_strap = (first, gate_pad_bottom, last, gate_pad_top)
     box(cell, tech.MET2, *gate_strap)
-    npc_low = width + contact_offset - tech.LICON_15_NPC_ENCLOSURE
-    npc_high = width + contact_offset + tech.LICON_1_SIZE + tech.LICON_15_NPC_ENCLOSURE
-    box(cell, tech.NPC, gate_left[real_gates[0]], npc_low,
-        gate_left[real_gates[-1]] + length, npc_high)
+    box(cell, tech.NPC, gate_left[real_gates[0]], width + contact_offset - tech.LICON_15_NPC_ENCLOSURE,
+        gate_left[real_gates[-1]] + length,
+        width + contact_offset + tech.LICON_1_SIZE + tech.LICON_15_NPC_ENCLOSURE)
 
     # Dummy gates: contacted on the side of the comb their outer strip joins
     for index in dummy_gates:
         left = gate_left[index]
-        center = left + length // 2
+        center = middle(index, gate_left, length)
         neighbour = index if index == 0 else index + 1
-        if strip_net(neighbour) == "source":
+        below = strip_net(neighbour) == "source"
+        if below:
             box(cell, tech.POLY, left, -head, left + length, width + tech.POLY_8_EXTENSION)
             contact = (center - 85, -contact_offset - tech.LICON_1_SIZE, center + 85, -contact_offset)
-            box(cell, tech.LICON, *contact)
-            box(cell, tech.LI, contact[0] - tech.LI_5_ADJACENT_ENCLOSURE,
-                contact[1] - tech.LI_5_ADJACENT_ENCLOSURE,
-                contact[2] + tech.LI_5_ADJACENT_ENCLOSURE, contact[3])
-            box(cell, tech.MCON, *contact)
-            box(cell, tech.NPC, left, contact[1] - tech.LICON_15_NPC_ENCLOSURE,
-                left + length, contact[3] + tech.LICON_15_NPC_ENCLOSURE)
+            li_box = (contact[0] - tech.LI_5_ADJACENT_ENCLOSURE, contact[1] - tech.LI_5_ADJACENT_ENCLOSURE,
+                      contact[2] + tech.LI_5_ADJACENT_ENCLOSURE, contact[3])
         else:
             box(cell, tech.POLY, left, -tech.POLY_8_EXTENSION, left + length, width + head)
             contact = (center - 85, width + contact_offset, center + 85,
                        width + contact_offset + tech.LICON_1_SIZE)
-            box(cell, tech.LICON, *contact)
-            box(cell, tech.LI, contact[0] - tech.LI_5_ADJACENT_ENCLOSURE, contact[1],
-                contact[2] + tech.LI_5_ADJACENT_ENCLOSURE,
-                contact[3] + tech.LI_5_ADJACENT_ENCLOSURE)
-            box(cell, tech.MCON, *contact)
-            box(cell, tech.MET1, contact[0] - tech.MET1_4_ENCLOSURE, contact[1] - tech.MET1_5_ADJACENT_ENCLOSURE,
+            li_box = (contact[0] - tech.LI_5_ADJACENT_ENCLOSURE, contact[1],
+                      contact[2] + tech.LI_5_ADJACENT_ENCLOSURE, contact[3] + tech.LI_5_ADJACENT_ENCLOSURE)
+        box(cell, tech.LICON, *contact)
+        box(cell, tech.LI, *li_box)
+        box(cell, tech.MCON, *contact)
+        box(cell, tech.NPC, left, contact[1] - tech.LICON_15_NPC_ENCLOSURE,
+            left + length, contact[3] + tech.LICON_15_NPC_ENCLOSURE)
+        if below:
+            # Join the landings of the strips on both sides in metal 1
+            box(cell, tech.MET1, center - pitch // 2 - LANDING_WIDTH // 2, source_comb[1],
+                center + pitch // 2 + LANDING_WIDTH // 2, source_comb[3])
+        else:
+            box(cell, tech.MET1, contact[0] - tech.MET1_4_ENCLOSURE,
+                contact[1] - tech.MET1_5_ADJACENT_ENCLOSURE,
                 contact[2] + tech.MET1_4_ENCLOSURE, drain_comb[3])
-            box(cell, tech.NPC, left, contact[1] - tech.LICON_15_NPC_ENCLOSURE,
-                left + length, contact[3] + tech.LICON_15_NPC_ENCLOSURE)
 
-    # Combs, each with a row of via1 to metal 2 along its length
-    via_stack(cell, source_comb, "met1", "met2")
+    # Source comb on metal 2 alone, drain comb on metal 1 and metal 2
+    box(cell, tech.MET2, *source_comb)
     via_stack(cell, drain_comb, "met1", "met2")
 
     # Outline of everything but the implants, for the caller's ring
     lowest_npc = -(contact_offset + tech.LICON_1_SIZE + tech.LICON_15_NPC_ENCLOSURE)
     outline = (0, min(source_comb[1], lowest_npc), total, drain_comb[3])
+
+    # Shields over the real gates, down to the outline's bottom
+    shield_boxes = []
+    if shields:
+        for index in real_gates:
+            center = middle(index, gate_left, length)
+            shield = (center - SHIELD_WIDTH // 2, outline[1],
+                      center + SHIELD_WIDTH // 2, gate_pad_bottom - tech.MET1_2_SPACING)
+            box(cell, tech.MET1, *shield)
+            shield_boxes.append(shield)
+
+            # Shield the li strips too, tied up through mcons
+            li_shield = (center - tech.LI_1_WIDTH // 2, strip_contact_bottom - 40 - tech.LI_5_ADJACENT_ENCLOSURE,
+                         center + tech.LI_1_WIDTH // 2,
+                         gate_pad_bottom - tech.LI_3_SPACING)
+            box(cell, tech.LI, *li_shield)
+            cut_array(cell, tech.MCON, li_shield, tech.CT_1_SIZE, tech.CT_2_SPACING,
+                      0, tech.MET1_5_ADJACENT_ENCLOSURE)
+
     return Mos(source_comb=source_comb, drain_comb=drain_comb, gate_strap=gate_strap,
                diffusion=(0, 0, total, width), outline=outline,
-               fingers=fingers, width=width, length=length)
+               fingers=fingers, width=width, length=length, shields=shield_boxes)
