@@ -1,8 +1,4 @@
-"""Layout generator tests.
-
-These cover the generators' own logic: parameter checks, repeatable output
-and port labels. DRC, LVS and extraction are left to signoff.
-"""
+"""Layout generator tests."""
 
 import klayout.db as kdb
 import pytest

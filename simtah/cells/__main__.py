@@ -1,7 +1,4 @@
-"""Write the GDS of every cell.
-
-Usage: python -m simtah.cells OUTDIR
-"""
+"""Cell GDS writer."""
 
 import pathlib
 import sys

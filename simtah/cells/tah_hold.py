@@ -1,15 +1,11 @@
-"""Hold capacitor cell.
-
-tah_hold is 2.0 pF of cap_mim_m3_1 drawn as a 2 by 2 array of 15.8 um
-units. The joined top plates on metal 4 are port vout and the joined bottom
-plates on metal 3 are port vss.
-"""
+"""Hold capacitor cell."""
 
 from simtah.layout import shapes, tech
 from simtah.layout.mim import draw_mim_array
 
 NAME = "tah_hold"
 PORTS = ["vout", "vss"]
+# Four 15.8 um units give 2.0 pF at the kit's 2 fF/um2; sizes in nm
 DEFAULTS = {"side": 15800, "columns": 2, "rows": 2, "gap": 2000}
 
 

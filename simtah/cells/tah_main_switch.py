@@ -1,18 +1,11 @@
-"""Main sampling switch cell.
-
-tah_main_switch is one nfet_g5v0d10v5 drawn as parallel fingers with a
-dummy gate at each end, inside a closed p+ substrate ring on vss. The finger
-width is a parameter because the fft bench sets the switch size for SFDR.
-Ports vin, vout and gate leave the ring on metal 2, and vss is the ring's
-metal 1. Shields over the gates run down onto the ring, so that the source
-and drain stripes never face each other while the switch holds.
-"""
+"""Main sampling switch cell."""
 
 from simtah.layout import rings, shapes, tech
 from simtah.layout.mos import draw_mos
 
 NAME = "tah_main_switch"
 PORTS = ["vin", "gate", "vout", "vss"]
+# Sizes in nm; the fft bench will set the switch size for SFDR
 DEFAULTS = {"width": 5000, "length": 500, "fingers": 8, "shields": True}
 
 # Room between the device and the ring for metal spacing

@@ -1,11 +1,4 @@
-"""cap_mim_m3_1 units and arrays.
-
-A unit is one capm square over metal 3 with a field of via3 from its top
-plate up to metal 4. An array places units on a regular pitch, joins every
-top plate with one metal 4 plate and every bottom plate with one metal 3
-plate. Magic extracts each capm square as one device whose first terminal is
-the top plate.
-"""
+"""MIM capacitor units and arrays."""
 
 from dataclasses import dataclass
 

@@ -1,23 +1,4 @@
-"""Thick-oxide MOS transistors.
-
-One generator draws nfet_g5v0d10v5 and pfet_g5v0d10v5 devices as rows of
-vertical gates on one diffusion. Real fingers alternate source and drain
-strips, starting and ending with source when the finger count is even. A
-dummy gate at each end sits between the outer strip and an end strip, and
-both strips and the dummy gate join the outer strip's net. The dummy is
-therefore a fully shorted device, which LVS drops and which only adds
-capacitance to that net.
-
-Straps. Each strip has a metal 1 stripe. The source stripes drop below the
-diffusion onto a metal 2 comb, and the drain stripes rise above it into a
-metal 1 and metal 2 comb. The gates are contacted at their top ends and
-strapped on metal 2 between the diffusion and the drain comb.
-
-Shields. Facing source and drain stripes couple the input to the hold node
-when the switch is off. With shields on, a metal 1 stripe runs over every
-real gate between them, from just below the gate contacts down past the
-source comb. The caller ties the shields to its vss metal below the device.
-"""
+"""Thick-oxide MOS transistors."""
 
 from dataclasses import dataclass, field
 
@@ -164,7 +145,9 @@ def draw_mos(cell, kind, width, length, fingers, dummies=True, shields=False):
         gate_left[real_gates[-1]] + length,
         width + contact_offset + tech.LICON_1_SIZE + tech.LICON_15_NPC_ENCLOSURE)
 
-    # Dummy gates: contacted on the side of the comb their outer strip joins
+    # Dummy gates: contacted on the side of the comb their outer strip joins.
+    # Gate, end strip and outer strip share one net, so LVS drops each dummy
+    # as a shorted device and it only loads that net.
     for index in dummy_gates:
         left = gate_left[index]
         center = middle(index, gate_left, length)
@@ -203,7 +186,9 @@ def draw_mos(cell, kind, width, length, fingers, dummies=True, shields=False):
     lowest_npc = -(contact_offset + tech.LICON_1_SIZE + tech.LICON_15_NPC_ENCLOSURE)
     outline = (0, min(source_comb[1], lowest_npc), total, drain_comb[3])
 
-    # Shields over the real gates, down to the outline's bottom
+    # Shields over the real gates, down to the outline's bottom. They keep
+    # the source and drain stripes from facing each other; the caller ties
+    # them to vss below the device.
     shield_boxes = []
     if shields:
         for index in real_gates:

@@ -1,11 +1,4 @@
-"""Closed guard rings of tap around a box.
-
-A ring is four tap strips that overlap at the corners, so its diffusion is
-one closed loop with a hole. licon and mcon rows run along every side, and
-the rows of the left and right sides stop short of the corners so that no
-two cuts of meeting sides come closer than the kit allows. li and metal 1
-follow the whole ring.
-"""
+"""Closed guard rings."""
 
 from simtah.layout import tech
 from simtah.layout.shapes import LayoutError, box, cut_array

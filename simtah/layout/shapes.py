@@ -1,8 +1,4 @@
-"""Boxes, contact arrays, via stacks and pins.
-
-All coordinates are integers in nm. A layout made by new_layout() has a
-database unit of 1 nm, so nm values go into klayout.db unchanged.
-"""
+"""Boxes, contact arrays, via stacks and pins."""
 
 import klayout.db as kdb
 

@@ -1,9 +1,4 @@
-"""SKY130 layers and rule values.
-
-Every length is in nanometres on the 5 nm manufacturing grid. Each rule value
-carries the name of the rule it satisfies, so a failing DRC marker points
-straight at the constant that needs changing.
-"""
+"""SKY130 layers and rule values."""
 
 # GDS layer and datatype of each drawing layer
 NWELL = (64, 20)
@@ -52,14 +47,10 @@ METAL = {"li": LI, "met1": MET1, "met2": MET2, "met3": MET3, "met4": MET4, "met5
 GRID = 5
 
 # Diffusion and tap
-DIFFTAP_1_WIDTH = 150
 DIFFTAP_2_GATE_WIDTH_HV = 420      # least W of a g5v0d10v5 device
-DIFFTAP_3_SPACING = 270
 TAP_WIDTH = 290                    # one licon column and its enclosure
 
 # Poly
-POLY_1_WIDTH = 150
-POLY_2_SPACING = 210
 POLY_8_EXTENSION = 130             # poly beyond diffusion on the far side
 GATE_LENGTH_HV = 500               # least L of a g5v0d10v5 device
 
@@ -71,12 +62,16 @@ LICON_5C_DIFF_ENCLOSURE = 60       # on two opposite sides
 LICON_7_TAP_ENCLOSURE = 120        # tap beyond licon in one direction
 LICON_8_POLY_ENCLOSURE = 50
 LICON_8A_POLY_ENCLOSURE = 80       # on one of two adjacent sides
-LICON_11_GATE_SPACING = 55
 LICON_14_POLY_TO_DIFF = 190
 LICON_15_NPC_ENCLOSURE = 100
-SD_WIDTH = 290                     # contacted source or drain between gates
-POLY_HEAD_N = 440                  # poly beyond diffusion on the contact side, NMOS
-POLY_HEAD_P = 520                  # the same for PMOS, to meet licon.9 with psdm.5a
+
+# Contacted source or drain strip between gates
+SD_WIDTH = LICON_1_SIZE + 2 * LICON_5C_DIFF_ENCLOSURE
+
+# Poly beyond diffusion on the contact side. The PMOS value keeps the poly
+# contact 0.27 um from p diffusion, as tried, for licon.9 with psdm.5a.
+POLY_HEAD_N = LICON_14_POLY_TO_DIFF + LICON_1_SIZE + LICON_8A_POLY_ENCLOSURE
+POLY_HEAD_P = 270 + LICON_1_SIZE + LICON_8A_POLY_ENCLOSURE
 
 # Local interconnect
 LI_1_WIDTH = 170
@@ -97,7 +92,6 @@ VIA_2_SPACING = 170
 VIA_4A_MET1_ENCLOSURE = 55
 VIA_5A_MET1_ADJACENT_ENCLOSURE = 85
 MET2_1_WIDTH = 140
-MET2_2_SPACING = 140
 MET2_4_ENCLOSURE = 55
 MET2_5_ADJACENT_ENCLOSURE = 85
 
@@ -107,7 +101,6 @@ VIA2_2_SPACING = 200
 VIA2_4_MET2_ENCLOSURE = 40
 VIA2_5_MET2_ADJACENT_ENCLOSURE = 85
 MET3_1_WIDTH = 300
-MET3_2_SPACING = 300
 MET3_4_ENCLOSURE = 65
 
 # Via 3 and metal 4
@@ -116,7 +109,6 @@ VIA3_2_SPACING = 200
 VIA3_4_MET3_ENCLOSURE = 60
 VIA3_5_MET3_ADJACENT_ENCLOSURE = 90
 MET4_1_WIDTH = 300
-MET4_2_SPACING = 300
 MET4_3_ENCLOSURE = 65
 
 # Via 4 and metal 5
@@ -124,24 +116,19 @@ VIA4_1_SIZE = 800
 VIA4_2_SPACING = 800
 VIA4_4_MET4_ENCLOSURE = 190
 MET5_1_WIDTH = 1600
-MET5_2_SPACING = 1600
 MET5_3_ENCLOSURE = 310
 
 # Implants, thick oxide and wells
 NSD_5A_ENCLOSURE = 125
 PSD_5A_ENCLOSURE = 125
-NSD_1_WIDTH = 380
 HVNTM_4_ENCLOSURE = 185
 HVI_ENCLOSURE = 185                # beyond the outer ring edge
-HVI_1_WIDTH = 600
 NWELL_RING_ENCLOSURE = 330         # n-well beyond the n+ ring
 RING_CLEARANCE = 600               # least diffusion to ring tap
 
 # MIM capacitor
 CAPM_1_WIDTH = 1000
 CAPM_2A_SPACING = 840
-CAPM_3_MET3_ENCLOSURE = 140
-CAPM_4_VIA3_ENCLOSURE = 140
 CAPM_UNIT_MINIMUM = CAPM_1_WIDTH   # least side of a unit
 CAPM_VIA3_INSET = 300              # via3 inside the capm edge, as tried
 CAPM_VIA3_PITCH = 400

@@ -52,4 +52,4 @@ machine's own, and `.ci/run` stops at once if one is missing.
 | `benches/` | ngspice decks |
 | `signoff/` | configuration, locked specification, pending list |
 | `tests/` | pytest tests of the generators |
-| `docs/` | review table and time budget |
+| `docs/` | layout guide, review table, time and capacitance budget |

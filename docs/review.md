@@ -11,7 +11,7 @@ of work. "Open" means that the named step has not landed yet.
 |---|---|---|---|
 | DR-1 | clock_gap and ktc_agreement need pending rows, and a fault needs a passing item | rows `tah:spec:clock_gap*` and `tah:spec:ktc_agreement*` in `signoff/pending`, copied from the locked list; no `[[fault]]` is listed until its target item passes at every point (steps 3 and 4) | rows in place, faults open |
 | DR-2 | soa must not fail on MIM and extracted R and C | the soa check and its tests (step 4) | open |
-| DR-3 | bandwidth budgeted at the wrong capacitance and input level | extracted `tah_hold` measured with `benches/hold.sp`, see `docs/budget.md`; the bw bench at bottom, middle and top of the range (step 4) | capacitance measured, bench open |
+| DR-3 | bandwidth budgeted at the wrong capacitance and input level | extracted `tah_hold` measured with `benches/hold.sp` at 2.40 pF at ss, so Ron must stay at or below 332 ohm, see `docs/budget.md`; the bw bench at bottom, middle and top of the range (step 4) | capacitance measured, bench open |
 | DR-4 | a wildcard pending row hides a schematic regression | narrowing `tah:spec:ROW*` to `tah:spec:ROW` in the landing where `ROW/schematic` first passes (steps 3 and 4) | open |
 | DR-5 | reset and ben falling never simulated | Icarus clock bench (step 3), soa bench and clock_gap over the whole transient (steps 3 and 4) | open |
 | DR-6 | datasheet compared against figures CI cannot reproduce | datasheet regenerated from a committed table (step 7) | open |
@@ -19,7 +19,7 @@ of work. "Open" means that the named step has not landed yet.
 | DR-8 | the histogram case did not pin the code | histogram reference cases (step 2) | open |
 | DR-9 | benches need device names that extraction removes | benches probe pins and labelled nets only (step 4) | open |
 | DR-10 | switch sized for bandwidth, not SFDR | `tah_main_switch` takes finger width, length and count as parameters; the fft bench sets them (step 3) | parameters in place, sizing open |
-| DR-11 | hold feedthrough on the extracted netlist | extracted C(vin, vout) of `tah_main_switch` read from the `signoff run` netlist, see `docs/budget.md`; shields or a T-switch (steps 3 and 6) | 4.06 fF measured against the 1.2 fF budget, open |
+| DR-11 | hold feedthrough on the extracted netlist | vss shields over the gates of `tah_main_switch`; `benches/switch_off.sp` and the sum over the extracted netlist give C(vin, vout) of 0.243 fF, see `docs/budget.md`; the whole block's coupling (step 6) | switch cell within the 1.2 fF budget, block open |
 | DR-12 | fine-step kT/C source and a weak variance test | trnoise stepping once per sample, rms at tt on 1024 samples (steps 3 and 4) | open |
 | DR-13 | a body tied to the source forward-biases into the hold node | `tah_main_switch` has its body on the vss ring; a body switched by phase, if chosen, comes with the switch (step 3) | body on vss, open |
 | DR-14 | SFDR included the DC bin, and fs/4 could raise | spectrum tests (step 2) | open |
