@@ -24,24 +24,10 @@ PSDM = (94, 20)
 NPC = (95, 20)
 HVNTM = (125, 20)
 
-# Pin and label datatypes of each routing layer
-PIN = {
-    "li": (67, 16),
-    "met1": (68, 16),
-    "met2": (69, 16),
-    "met3": (70, 16),
-    "met4": (71, 16),
-    "met5": (72, 16),
-}
-LABEL = {
-    "li": (67, 5),
-    "met1": (68, 5),
-    "met2": (69, 5),
-    "met3": (70, 5),
-    "met4": (71, 5),
-    "met5": (72, 5),
-}
+# Routing layers, with the pin and label datatypes of each
 METAL = {"li": LI, "met1": MET1, "met2": MET2, "met3": MET3, "met4": MET4, "met5": MET5}
+PIN = {name: (spec[0], 16) for name, spec in METAL.items()}
+LABEL = {name: (spec[0], 5) for name, spec in METAL.items()}
 
 # Manufacturing grid
 GRID = 5
