@@ -47,7 +47,7 @@ def test_mos_accepts_the_least_sizes():
     print("drawing the least thick-oxide NMOS and PMOS")
     for kind in ("n", "p"):
         layout, cell, _ = draw_in_new_cell(mos.draw_mos, kind, tech.DIFFTAP_2_GATE_WIDTH_HV,
-                                        tech.GATE_LENGTH_HV, 1)
+                                           tech.GATE_LENGTH_HV, 1)
         assert not cell.bbox().empty()
 
 
@@ -58,11 +58,17 @@ def test_mos_accepts_the_least_sizes():
     (5000, 500, -2, "finger count"),
     (5000, 500, 2.0, "finger count"),
     (5002, 500, 2, "off the 5 nm grid"),
+    (5000, 505, 2, "multiple of 10 nm"),
 ])
 def test_mos_rejects_bad_parameters(width, length, fingers, message):
     print(f"rejecting W {width} L {length} fingers {fingers}")
     with pytest.raises(LayoutError, match=message):
         draw_in_new_cell(mos.draw_mos, "n", width, length, fingers)
+
+
+def test_mos_accepts_a_length_on_the_10_nm_step():
+    layout, cell, drawn = draw_in_new_cell(mos.draw_mos, "n", 5000, 510, 2)
+    assert drawn.length == 510
 
 
 def test_mos_rejects_an_unknown_kind():

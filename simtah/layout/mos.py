@@ -15,6 +15,7 @@ SHIELD_WIDTH = STRIPE_WIDTH
 GATE_PAD_HALF_WIDTH = 130
 GATE_PAD_HEIGHT = 320
 COMB_HEIGHT = 290
+HALF_CONTACT = tech.LICON_1_SIZE // 2
 
 
 @dataclass
@@ -47,6 +48,12 @@ def check_parameters(kind, width, length, fingers):
             f"gate length {length} nm is below the kit's least "
             f"{tech.GATE_LENGTH_HV} nm for a g5v0d10v5 device")
     shapes.on_grid(width, length)
+
+    # Gate contacts sit on the gate's centre line, which must be on the grid
+    if length % (2 * tech.GRID):
+        raise LayoutError(
+            f"gate length {length} nm must be a multiple of {2 * tech.GRID} nm "
+            f"so that the gate centre lies on the grid")
 
 
 def draw_mos(cell, kind, width, length, fingers, dummies=True, shields=False):
@@ -128,15 +135,15 @@ def draw_mos(cell, kind, width, length, fingers, dummies=True, shields=False):
         left = gate_left[index]
         center = middle(index, gate_left, length)
         box(cell, tech.POLY, left, -tech.POLY_8_EXTENSION, left + length, width + head)
-        box(cell, tech.LICON, center - 85, width + contact_offset,
-            center + 85, width + contact_offset + tech.LICON_1_SIZE)
+        box(cell, tech.LICON, center - HALF_CONTACT, width + contact_offset,
+            center + HALF_CONTACT, width + contact_offset + tech.LICON_1_SIZE)
         via_stack(cell, (center - GATE_PAD_HALF_WIDTH, gate_pad_bottom,
                          center + GATE_PAD_HALF_WIDTH, gate_pad_top), "li", "met2")
     first = middle(real_gates[0], gate_left, length) - GATE_PAD_HALF_WIDTH
     last = middle(real_gates[-1], gate_left, length) + GATE_PAD_HALF_WIDTH
 
     # Reach past the outer head contacts for li.5 on two adjacent edges
-    reach = tech.LICON_1_SIZE // 2 + tech.LI_5_ADJACENT_ENCLOSURE - GATE_PAD_HALF_WIDTH
+    reach = HALF_CONTACT + tech.LI_5_ADJACENT_ENCLOSURE - GATE_PAD_HALF_WIDTH
     box(cell, tech.LI, first - reach, width + contact_offset, last + reach,
         width + contact_offset + tech.LICON_1_SIZE + tech.LI_5_ADJACENT_ENCLOSURE)
     gate_strap = (first, gate_pad_bottom, last, gate_pad_top)
@@ -155,12 +162,12 @@ def draw_mos(cell, kind, width, length, fingers, dummies=True, shields=False):
         below = strip_net(neighbour) == "source"
         if below:
             box(cell, tech.POLY, left, -head, left + length, width + tech.POLY_8_EXTENSION)
-            contact = (center - 85, -contact_offset - tech.LICON_1_SIZE, center + 85, -contact_offset)
+            contact = (center - HALF_CONTACT, -contact_offset - tech.LICON_1_SIZE, center + HALF_CONTACT, -contact_offset)
             li_box = (contact[0] - tech.LI_5_ADJACENT_ENCLOSURE, contact[1] - tech.LI_5_ADJACENT_ENCLOSURE,
                       contact[2] + tech.LI_5_ADJACENT_ENCLOSURE, contact[3])
         else:
             box(cell, tech.POLY, left, -tech.POLY_8_EXTENSION, left + length, width + head)
-            contact = (center - 85, width + contact_offset, center + 85,
+            contact = (center - HALF_CONTACT, width + contact_offset, center + HALF_CONTACT,
                        width + contact_offset + tech.LICON_1_SIZE)
             li_box = (contact[0] - tech.LI_5_ADJACENT_ENCLOSURE, contact[1],
                       contact[2] + tech.LI_5_ADJACENT_ENCLOSURE, contact[3] + tech.LI_5_ADJACENT_ENCLOSURE)

@@ -18,7 +18,8 @@ takes its sizes as parameters in nm on the 5 nm grid and raises
 ## Transistors
 
 `draw_mos` lays the gates upright on one diffusion that starts at (0, 0).
-`width` is the width of one finger. The fingers alternate source and drain
+`width` is the width of one finger. `length` must be a multiple of 10 nm,
+because each gate contact sits on the gate's centre line. The fingers alternate source and drain
 strips, so an even count starts and ends with source. Each end has a dummy
 gate and an end strip. The dummy's gate and both its strips join the outer
 strip's net, so LVS drops it as a shorted device.
