@@ -9,11 +9,11 @@ GDS := build/gds
 
 all: layouts signoff
 
-# Virtual environment with the package and its test extras
+# Virtual environment with the package, its test extras and plotting
 $(VENV)/.installed: pyproject.toml
 	$(PYTHON_BASE) -m venv $(VENV)
 	$(PYTHON) -m pip install --quiet --upgrade pip
-	$(PYTHON) -m pip install --quiet -e ".[test]"
+	$(PYTHON) -m pip install --quiet -e ".[test,plot]"
 	touch $@
 
 venv: $(VENV)/.installed

@@ -36,6 +36,7 @@ specification not built yet. No release is cut while that list holds a row.
 | Netgen | LVS |
 | ngspice | the benches |
 | Python 3.11 or newer, `make` | the build |
+| numpy, and matplotlib for plots | the measurements, from PyPI |
 | the SKY130 kit in `$PDK_ROOT` (`sky130A`) | layers, rules and models |
 
 `.ci/run` installs the Debian and PyPI packages the project uses and creates
@@ -48,8 +49,9 @@ machine's own, and `.ci/run` stops at once if one is missing.
 |---|---|
 | `simtah/layout/` | layer table and rule values, boxes and via stacks, thick-oxide MOS, guard rings, MIM units and arrays |
 | `simtah/cells/` | the cells `tah_hold` and `tah_main_switch`; `python -m simtah.cells OUTDIR` writes their GDS |
+| `simtah/measure/` | coherent tones, spectral figures, sine-histogram DNL and INL; `python -m simtah.measure` runs them on a file |
 | `schematic/` | hand-written SPICE subcircuits of each cell |
 | `benches/` | ngspice decks |
 | `signoff/` | configuration, locked specification, pending list |
-| `tests/` | pytest tests of the generators |
-| `docs/` | layout guide, review table, time and capacitance budget |
+| `tests/` | pytest tests of the generators and the measurements; `tests/cases/` holds the records the project writes |
+| `docs/` | layout and measurement guides, review table, time and capacitance budget |

@@ -16,13 +16,13 @@ of work. "Open" means that the named step has not landed yet.
 | DR-5 | reset and ben falling never simulated | Icarus clock bench (step 3), soa bench and clock_gap over the whole transient (steps 3 and 4) | open |
 | DR-6 | datasheet compared against figures CI cannot reproduce | datasheet regenerated from a committed table (step 7) | open |
 | DR-7 | CI budget against the per-run bound | `docs/budget.md`, with the measured time of every step of `.ci/run` | started, benches open |
-| DR-8 | the histogram case did not pin the code | histogram reference cases (step 2) | open |
+| DR-8 | the histogram case did not pin the code | `tests/test_histogram.py`: the lecture's code test on the 0 to 63 axis with code = thresholds below the input, DNL(19) = +0.7 and DNL(20) = -0.7 within 0.05, INL of transition 20 at +0.7, a second case at the 40th threshold, the same record offset by -32, a threshold meeting the next as a missing code, and the fs/10 record rejected | covered; the 0.05 bound on every other code is a listed miss at 0.052 LSB |
 | DR-9 | benches need device names that extraction removes | benches probe pins and labelled nets only (step 4) | open |
 | DR-10 | switch sized for bandwidth, not SFDR | `tah_main_switch` takes finger width, length and count as parameters; the fft bench sets them (step 3) | parameters in place, sizing open |
 | DR-11 | hold feedthrough on the extracted netlist | vss shields over the gates of `tah_main_switch`; `benches/switch_off.sp` and the sum over the extracted netlist give C(vin, vout) of 0.243 fF, see `docs/budget.md`; the whole block's coupling (step 6) | switch cell within the 1.2 fF budget, block open |
 | DR-12 | fine-step kT/C source and a weak variance test | trnoise stepping once per sample, rms at tt on 1024 samples (steps 3 and 4) | open |
 | DR-13 | a body tied to the source forward-biases into the hold node | `tah_main_switch` has its body on the vss ring; a body switched by phase, if chosen, comes with the switch (step 3) | body on vss, open |
-| DR-14 | SFDR included the DC bin, and fs/4 could raise | spectrum tests (step 2) | open |
+| DR-14 | SFDR included the DC bin, and fs/4 could raise | `tests/test_spectrum.py`: a DC level ten times the tone leaves every figure unchanged, the fs/4 record is rejected by the record check and flagged with it off, and a pure tone reports an infinite SNDR with a flag and no error | covered |
 | DR-15 | the pedestal spread would measure noise | pedestal bench without trnoise (step 4) | open |
 
 ## Cases of the second review
