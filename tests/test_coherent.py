@@ -35,6 +35,18 @@ def test_prime_cycles_skips_a_prime_that_divides_the_length():
         coherent.prime_cycles(2310.0, 2310, 12.9)
 
 
+def test_prime_cycles_of_the_longest_record():
+    print("2**32 samples: 2**31 - 1 is a prime")
+    assert coherent.prime_cycles(1.0, 2**32, 0.5) == 2**31 - 1
+
+
+def test_prime_cycles_rejects_a_record_past_the_longest():
+    print("2**32 + 1 and 2**64 samples")
+    for n in (2**32 + 1, 2**64):
+        with pytest.raises(ValueError, match="at most 4294967296"):
+            coherent.prime_cycles(1.0, n, 1e-3)
+
+
 def test_prime_cycles_stays_below_nyquist():
     print("a target above fs/2 gives the largest prime below n/2")
     assert coherent.prime_cycles(10e6, 256, 20e6) == 127

@@ -98,6 +98,43 @@ def test_tone_at_a_tenth_of_the_sample_rate_is_rejected():
         histogram.sine_histogram(codes)
 
 
+def tenth_rate_codes():
+    """Return the codes of the lecture's record with the tone at fs/10."""
+    time = np.arange(6401) / 1e6
+    return quantizer.by_thresholds(32 * np.sin(2 * np.pi * 1e5 * time), np.arange(-31.0, 32.0))
+
+
+@pytest.mark.parametrize("index", [0, 6000])
+def test_tenth_rate_tone_with_a_glitch_is_still_rejected(index):
+    print(f"try fs/10 with sample {index} moved by 2 codes")
+    codes = tenth_rate_codes()
+    codes[index] += 2
+    with pytest.raises(ValueError, match="repeats every 10 samples"):
+        histogram.sine_histogram(codes)
+
+
+def test_tone_repeating_once_per_code_is_rejected():
+    print("5 fs/64 on a 6-bit converter repeats every 64 samples across 64 codes")
+    phase = 2 * np.pi * 5 * np.arange(6401) / 64 + 0.3
+    codes = quantizer.ideal(1.01 * np.sin(phase), 6)
+    assert codes.max() - codes.min() + 1 == 64
+    with pytest.raises(ValueError, match="repeats every 64 samples"):
+        histogram.sine_histogram(codes)
+
+
+def test_slow_clipped_tone_from_its_peak_is_accepted():
+    print("11 cycles in 10**6 samples of a 12-bit converter, starting at the clipped peak")
+    phase = 2 * np.pi * 11 * np.arange(10**6) / 10**6
+    result = histogram.sine_histogram(quantizer.ideal(1.01 * np.cos(phase), 12))
+    assert result.missing.size == 0
+
+
+def test_short_record_is_searched_for_repeats():
+    print("a 12-sample record, shorter than one probe")
+    result = histogram.sine_histogram([0, 3, 5, 6, 7, 9, 1, 2, 4, 8, 6, 5])
+    assert result.codes.tolist() == [2, 3, 4, 5, 6, 7]
+
+
 def test_slow_tone_is_not_taken_for_a_repeating_one():
     print("11 cycles in 10**6 samples change code at most once a sample")
     phase = 2 * np.pi * 11 * np.arange(10**6) / 10**6 + 0.3
@@ -155,6 +192,9 @@ def test_missing_codes_rejects_garbled_input():
     (np.r_[np.arange(63), np.nan], 2, "NaN or infinite"),
     (np.arange(64).reshape(8, 8), 2, "one-dimensional"),
     (np.r_[np.arange(63), 2.5], 2, "whole numbers"),
+    (np.r_[np.arange(63), 1e12], 2, "more than the 16777216 supported"),
+    (np.r_[np.arange(63), 1e19], 2, "must lie within"),
+    ([10**400] * 64, 2, "not a sequence of real numbers"),
     (np.full(64, 7), 2, "too few"),
     (np.tile(np.arange(5), 20), 2, "too few"),
     (np.arange(64), 0, "at least 1"),

@@ -82,6 +82,8 @@ def test_plot_writes_a_png(capsys, tmp_path, kind, extra):
     ("1\n2\nthree\n4\n", "line 3: cannot read 'three'"),
     ("1\n2\n\n4\n", "line 3: cannot read ''"),
     ("1 2\n", "line 1: cannot read '1 2'"),
+    ("1_000\n", "line 1: cannot read '1_000'"),
+    ("nan\n", "line 1: cannot read 'nan'"),
     ("", "empty"),
     ("# only a comment\n", "empty"),
 ])
@@ -92,6 +94,23 @@ def test_garbled_file_fails(capsys, tmp_path, content, message):
     for argv in (["spectrum", str(path), "--cycles", "3"], ["histogram", str(path)]):
         code, _, err = run(capsys, *argv)
         assert code == 2 and message in err
+
+
+def test_binary_file_fails(capsys, tmp_path):
+    print("a file that is not text")
+    path = tmp_path / "record.bin"
+    path.write_bytes(PNG_SIGNATURE * 4)
+    code, _, err = run(capsys, "histogram", str(path))
+    assert code == 2 and "not a text file" in err
+
+
+@pytest.mark.parametrize("name", ["absent/plot.png", "plot.xyz"])
+def test_bad_plot_path_fails_before_any_figure(capsys, tmp_path, name):
+    print(f"--plot {name}")
+    code, out, err = run(capsys, "spectrum", str(CASES / "tone_331_8bit.txt"),
+                         "--cycles", "331", "--plot", str(tmp_path / name))
+    assert code == 2 and "plot" in err
+    assert "sfdr_db" not in out
 
 
 def test_missing_file_fails(capsys, tmp_path):

@@ -20,6 +20,7 @@ def test_ideal_full_scale_sine_reaches_both_end_codes():
 
 @pytest.mark.parametrize("bits, low, high", [
     (0, -1, 1), (25, -1, 1), (8, 1, 1), (8, 1, -1), (8, -np.inf, 1), (8, -1, np.nan),
+    (8, None, 1), (8, -1, "1"), (8, -1, 10**400),
 ])
 def test_ideal_rejects_garbled_arguments(bits, low, high):
     print(f"bits {bits}, range [{low}, {high}]")

@@ -174,6 +174,7 @@ def test_pure_tone_reports_infinite_sndr_and_is_flagged():
     result = spectrum.analyze(tone_with(), CYCLES, bits=16)
     assert result.sndr_db == math.inf and result.sfdr_db == math.inf
     assert result.enob == math.inf
+    assert result.spur_bin is None and result.worst_harmonic is None
     assert any("no power outside the signal bin" in flag for flag in result.flags)
 
 
@@ -185,7 +186,9 @@ def test_pure_tone_reports_infinite_sndr_and_is_flagged():
     (np.r_[np.zeros(63), np.inf], 3, "NaN or infinite"),
     (np.zeros((8, 8)), 3, "one-dimensional"),
     (np.ones(7), 3, "fewer than the 8"),
-    (["a"] * 64, 3, "not a sequence of numbers"),
+    (["a"] * 64, 3, "not a sequence of real numbers"),
+    ([10**400] * 64, 3, "not a sequence of real numbers"),
+    (np.exp(2j * np.pi * 3 * np.arange(64) / 64), 3, "complex"),
     (np.sin(2 * np.pi * 3 * np.arange(64) / 64), 0, "above 0"),
     (np.sin(2 * np.pi * 3 * np.arange(64) / 64), 32, "below n/2"),
     (np.zeros(64), 3, "no power at the signal bin"),

@@ -2,6 +2,7 @@
 
 import argparse
 import pathlib
+import re
 import sys
 
 import numpy as np
@@ -11,6 +12,9 @@ from simtah.measure import histogram, spectrum
 # Lowest level drawn in a spectrum plot
 PLOT_FLOOR_DBC = -300
 
+# One decimal number, with an optional sign, fraction and exponent
+NUMBER = re.compile(r"[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?")
+
 
 def read_values(path):
     """Return the numbers of a file with one value a line; lines starting with # are comments."""
@@ -19,16 +23,28 @@ def read_values(path):
         text = path.read_text()
     except OSError as error:
         raise ValueError(f"cannot read {path}: {error.strerror}") from None
+    except UnicodeDecodeError:
+        raise ValueError(f"cannot read {path}: it is not a text file") from None
     values = []
     for number, line in enumerate(text.rstrip().splitlines(), start=1):
         line = line.strip()
         if line.startswith("#"):
             continue
-        try:
-            values.append(float(line))
-        except ValueError:
-            raise ValueError(f"{path}, line {number}: cannot read {line!r} as a number") from None
+        if not NUMBER.fullmatch(line):
+            raise ValueError(f"{path}, line {number}: cannot read {line!r} as a number")
+        values.append(float(line))
     return np.array(values)
+
+
+def check_plot_path(path):
+    """Raise ValueError unless path names a PNG file in a folder that exists."""
+    if path is None:
+        return
+    path = pathlib.Path(path)
+    if path.suffix.lower() != ".png":
+        raise ValueError(f"plot {path} must end in .png")
+    if not path.parent.is_dir():
+        raise ValueError(f"plot {path} is in a folder that does not exist")
 
 
 def format_db(value):
@@ -52,14 +68,15 @@ def plot_spectrum(result, out):
     for order, index in result.harmonic_bins.items():
         axes.annotate(str(order), (index, level[index]), textcoords="offset points",
                       xytext=(0, 6), ha="center", color="tab:red", fontsize=8)
-    axes.plot(result.spur_bin, level[result.spur_bin], "v", color="tab:orange",
-              label=f"largest spur, SFDR {format_db(result.sfdr_db)} dB")
+    if result.spur_bin is not None:
+        axes.plot(result.spur_bin, level[result.spur_bin], "v", color="tab:orange",
+                  label=f"largest spur, SFDR {format_db(result.sfdr_db)} dB")
+        axes.legend(loc="upper right")
     axes.set_ylim(bottom, 10)
     axes.set_xlabel("bin")
     axes.set_ylabel("power (dBc)")
     axes.set_title(f"{result.n} samples, {result.cycles} cycles, "
                    f"SNDR {format_db(result.sndr_db)} dB")
-    axes.legend(loc="upper right")
     axes.grid(True, alpha=0.3)
     figure.tight_layout()
     figure.savefig(out, dpi=100)
@@ -98,6 +115,7 @@ def import_pyplot():
 
 def run_spectrum(arguments):
     """Print the spectral figures of one record."""
+    check_plot_path(arguments.plot)
     record = read_values(arguments.file)
     print(f"spectrum of {arguments.file}: {record.size} samples, {arguments.cycles} cycles")
     result = spectrum.analyze(record, arguments.cycles, bits=arguments.bits,
@@ -107,7 +125,8 @@ def run_spectrum(arguments):
     print(f"snr_db = {format_db(result.snr_db)}")
     print(f"thd_db = {format_db(result.thd_db)}")
     print(f"enob = {result.enob:.3f}")
-    print(f"spur_bin = {result.spur_bin}")
+    if result.spur_bin is not None:
+        print(f"spur_bin = {result.spur_bin}")
     if result.worst_harmonic is not None:
         print(f"worst_harmonic = {result.worst_harmonic}")
     if arguments.bits is not None:
@@ -121,6 +140,7 @@ def run_spectrum(arguments):
 
 def run_histogram(arguments):
     """Print DNL, INL and missing codes of one record of codes."""
+    check_plot_path(arguments.plot)
     record = read_values(arguments.file)
     print(f"histogram of {arguments.file}: {record.size} codes, trim {arguments.trim}")
     result = histogram.sine_histogram(record, trim=arguments.trim)
@@ -153,7 +173,7 @@ def parser():
                           help="periods of the tone in the record")
     spectral.add_argument("--bits", type=int, help="resolution, for the better-than-ideal flag")
     spectral.add_argument("--no-record-check", action="store_true",
-                          help="analyse a record whose cycle count shares a factor with its length")
+                          help="analyse a record whose cycles share a factor with its length")
     spectral.add_argument("--plot", metavar="OUT.png", help="write the spectrum")
     spectral.set_defaults(run=run_spectrum)
 

@@ -6,10 +6,13 @@ import numpy as np
 
 from simtah.measure.inputs import LEAST_SAMPLES, as_count, as_positive
 
+# Longest record, which keeps the prime search small
+MOST_SAMPLES = 2**32
+
 
 def check_cycles(n, cycles):
-    """Raise ValueError unless the tone of cycles in n samples lies strictly between DC and Nyquist."""
-    n = as_count(n, "sample count", LEAST_SAMPLES)
+    """Raise ValueError unless a tone of cycles in n samples lies between DC and Nyquist."""
+    n = as_count(n, "sample count", LEAST_SAMPLES, MOST_SAMPLES)
     cycles = as_count(cycles, "cycle count", 0)
     if cycles == 0 or 2 * cycles >= n:
         raise ValueError(f"cycle count {cycles} must lie above 0 and below n/2 = {n / 2:g}, "
@@ -52,6 +55,14 @@ def primes_below(limit):
     return np.flatnonzero(sieve)
 
 
+def is_prime(value):
+    """Return True when value is a prime, by trial division."""
+    if value < 2:
+        return False
+    divisors = primes_below(math.isqrt(value) + 1)
+    return not np.any(value % divisors == 0)
+
+
 def prime_cycles(fs, n, f_target):
     """Return the largest prime cycle count whose tone lies at or below f_target.
 
@@ -59,14 +70,16 @@ def prime_cycles(fs, n, f_target):
     check_record.
     """
     fs = as_positive(fs, "sample rate")
-    n = as_count(n, "sample count", LEAST_SAMPLES)
+    n = as_count(n, "sample count", LEAST_SAMPLES, MOST_SAMPLES)
     f_target = as_positive(f_target, "target frequency")
 
     # Largest count at or below the target, kept under Nyquist. The relative
     # allowance keeps a target equal to a tone from rounding just below it.
     highest = min(math.floor(f_target * n / fs * (1 + 1e-12)), (n - 1) // 2)
-    for prime in primes_below(highest + 1)[::-1]:
-        if n % prime:
-            return int(prime)
+
+    # Step down to the first prime that does not divide n
+    for count in range(highest, 1, -1):
+        if n % count and is_prime(count):
+            return count
     raise ValueError(f"no prime cycle count prime to {n} gives a tone at or below "
                      f"{f_target:g} Hz at {fs:g} samples/s")

@@ -9,11 +9,22 @@ from simtah.measure.inputs import as_codes, as_count
 # DNL below this many LSB counts as a missing code
 MISSING_DNL = -0.9
 
-# Codes compared before a whole-record match in the repeat search
-REPEAT_HEAD = 64
+# Periods that anchor each phase in the repeat search
+REPEAT_ANCHORS = 5
 
-# Codes by which a repeating record may differ from its first period
+# Codes a repeating sample may differ from its anchor
 REPEAT_TOLERANCE = 1
+
+# Share of samples that may stray further in a repeating record
+REPEAT_STRAYS = 1e-3
+
+# Probe count, probe length and strays allowed in the probes
+REPEAT_PROBES = 16
+REPEAT_PROBE = 16
+REPEAT_PROBE_STRAYS = 2
+
+# Widest span of codes a histogram takes
+MOST_CODES = 2**24
 
 
 @dataclass(frozen=True)
@@ -60,27 +71,42 @@ def largest(codes, values):
 def repeat_period(codes, longest):
     """Return the shortest period of at most longest samples with which codes repeat, else 0.
 
-    A record repeats with period p when every code lies within one code of
-    the code at the same phase of its first p samples. The one-code
-    allowance catches a tone at a simple fraction of the sample rate whose
-    samples land on a threshold, where rounding picks either code, while a
-    slow tone still fails because its codes drift across the record.
+    Each phase of a trial period is anchored on the lower median code of
+    the first few periods. The record repeats when no more than one sample
+    in a thousand lies over one code from its anchor. The allowances catch a tone
+    at a simple fraction of the sample rate whose samples land on a
+    threshold, or that holds a glitch or a short start-up, while a slow tone
+    still fails because its codes drift across the record. Short probes
+    spread over the record drop most trial periods before the whole record
+    is compared.
     """
     size = codes.size
+    allowed = int(REPEAT_STRAYS * size)
+    length = min(REPEAT_PROBE, size)
+    starts = np.linspace(0, size - length, REPEAT_PROBES).astype(np.int64)
+    probes = (starts[:, None] + np.arange(length)).ravel()
+    probe_codes = codes[probes]
     for period in range(1, min(longest, size // 2) + 1):
-        first = codes[:period]
+        anchors = min(REPEAT_ANCHORS, size // period)
+        offsets = np.arange(anchors) * period
 
-        # Compare growing stretches so that a mismatch is found early
-        stretch = REPEAT_HEAD
-        while True:
-            stretch = min(max(stretch, 2 * period), size)
-            tiled = np.resize(first, stretch)
-            if np.abs(codes[:stretch] - tiled).max() > REPEAT_TOLERANCE:
-                break
-            if stretch == size:
-                return period
-            stretch *= 64
+        # Probe first, anchored only at the probed phases
+        reference = anchor_codes(codes[(probes % period)[:, None] + offsets])
+        strays = np.abs(probe_codes - reference) > REPEAT_TOLERANCE
+        if np.count_nonzero(strays) > REPEAT_PROBE_STRAYS:
+            continue
+
+        # Compare the whole record
+        reference = anchor_codes(codes[np.arange(period)[:, None] + offsets])
+        strays = np.abs(codes - np.resize(reference, size)) > REPEAT_TOLERANCE
+        if np.count_nonzero(strays) <= allowed:
+            return period
     return 0
+
+
+def anchor_codes(rows):
+    """Return the lower median of each row."""
+    return np.sort(rows, axis=1)[:, (rows.shape[1] - 1) // 2]
 
 
 def sine_histogram(codes, trim=2):
@@ -100,8 +126,11 @@ def sine_histogram(codes, trim=2):
         raise ValueError(f"the record spans {span} codes, too few to keep two after "
                          f"trimming {trim} at each end")
 
-    # Reject a tone that repeats before it can reach every code
-    period = repeat_period(record, span - 1)
+    if span > MOST_CODES:
+        raise ValueError(f"the record spans {span} codes, more than the {MOST_CODES} supported")
+
+    # Reject a tone that repeats before it can test each code more than once
+    period = repeat_period(record, span)
     if period:
         raise ValueError(f"the record repeats every {period} samples to within one code, so it "
                          f"tests at most {period} input values across {span} codes; choose a "

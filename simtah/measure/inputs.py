@@ -7,13 +7,19 @@ import numpy as np
 # Fewest samples any measurement accepts
 LEAST_SAMPLES = 8
 
+# Largest code magnitude, below which float64 holds every whole number
+LARGEST_CODE = 2**53
+
 
 def as_record(values, name="record", least=LEAST_SAMPLES):
     """Return values as a 1-D float array, or raise ValueError if it cannot be judged."""
     try:
-        record = np.asarray(values, dtype=float)
-    except (TypeError, ValueError) as error:
-        raise ValueError(f"{name} is not a sequence of numbers: {error}") from None
+        raw = np.asarray(values)
+        if np.iscomplexobj(raw):
+            raise ValueError("complex values have no single level")
+        record = raw.astype(float)
+    except (TypeError, ValueError, OverflowError) as error:
+        raise ValueError(f"{name} is not a sequence of real numbers: {error}") from None
     if record.ndim != 1:
         raise ValueError(f"{name} must be one-dimensional, not of shape {record.shape}")
     if record.size == 0:
@@ -30,6 +36,10 @@ def as_record(values, name="record", least=LEAST_SAMPLES):
 def as_codes(values, name="codes", least=LEAST_SAMPLES):
     """Return values as a 1-D integer array, or raise ValueError."""
     record = as_record(values, name, least)
+    huge = np.flatnonzero(np.abs(record) > LARGEST_CODE)
+    if huge.size:
+        raise ValueError(f"{name} must lie within +-{LARGEST_CODE}, but index {huge[0]} "
+                         f"holds {record[huge[0]]!r}")
     fractional = np.flatnonzero(record != np.round(record))
     if fractional.size:
         raise ValueError(f"{name} must be whole numbers, but index {fractional[0]} "
@@ -37,20 +47,33 @@ def as_codes(values, name="codes", least=LEAST_SAMPLES):
     return record.astype(np.int64)
 
 
-def as_count(value, name, least=1):
-    """Return value as an int of at least least, or raise ValueError."""
+def as_count(value, name, least=1, most=None):
+    """Return value as an int from least to most, or raise ValueError."""
     if isinstance(value, bool) or not isinstance(value, numbers.Integral):
         raise ValueError(f"{name} must be a whole number, not {value!r}")
     if value < least:
         raise ValueError(f"{name} must be at least {least}, not {value}")
+    if most is not None and value > most:
+        raise ValueError(f"{name} must be at most {most}, not {value}")
     return int(value)
+
+
+def as_real(value, name):
+    """Return value as a finite float, or raise ValueError."""
+    if isinstance(value, bool) or not isinstance(value, numbers.Real):
+        raise ValueError(f"{name} must be a number, not {value!r}")
+    try:
+        value = float(value)
+    except OverflowError:
+        raise ValueError(f"{name} {value} is too large") from None
+    if not np.isfinite(value):
+        raise ValueError(f"{name} must be finite, not {value}")
+    return value
 
 
 def as_positive(value, name):
     """Return value as a finite float above zero, or raise ValueError."""
-    if isinstance(value, bool) or not isinstance(value, numbers.Real):
-        raise ValueError(f"{name} must be a number, not {value!r}")
-    value = float(value)
-    if not np.isfinite(value) or value <= 0:
-        raise ValueError(f"{name} must be finite and above zero, not {value}")
+    value = as_real(value, name)
+    if value <= 0:
+        raise ValueError(f"{name} must be above zero, not {value}")
     return value

@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from simtah.measure.inputs import as_count, as_record
+from simtah.measure.inputs import as_count, as_real, as_record
 
 # Widest ideal quantizer, so codes stay exact in float64
 MOST_BITS = 24
@@ -15,12 +15,10 @@ def ideal(samples, bits, low=-1.0, high=1.0):
     clip to the end codes.
     """
     record = as_record(samples, "input", least=1)
-    bits = as_count(bits, "resolution in bits")
-    if bits > MOST_BITS:
-        raise ValueError(f"resolution {bits} bits is above the {MOST_BITS} bits supported")
-    low, high = float(low), float(high)
-    if not (np.isfinite(low) and np.isfinite(high) and low < high):
-        raise ValueError(f"range [{low}, {high}] must be finite with low below high")
+    bits = as_count(bits, "resolution in bits", most=MOST_BITS)
+    low, high = as_real(low, "low end of the range"), as_real(high, "high end of the range")
+    if not low < high:
+        raise ValueError(f"range [{low}, {high}] must have its low end below its high end")
     levels = 2**bits
     codes = np.floor((record - low) / (high - low) * levels)
     return np.clip(codes, 0, levels - 1).astype(np.int64)

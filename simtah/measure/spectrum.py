@@ -16,7 +16,14 @@ BETTER_THAN_IDEAL_DB = 0.5
 
 @dataclass(frozen=True)
 class Spectrum:
-    """Figures of one coherent record; power holds the one-sided power of each bin."""
+    """Figures of one coherent record.
+
+    power holds the one-sided power of each bin. spur_bin is the largest bin
+    other than DC and the signal, and worst_harmonic the order of the largest
+    harmonic. Each is None when the record has no power outside the signal
+    bin, and worst_harmonic also when every harmonic folds onto DC or the
+    signal.
+    """
 
     n: int
     cycles: int
@@ -27,7 +34,7 @@ class Spectrum:
     snr_db: float
     thd_db: float
     enob: float
-    spur_bin: int
+    spur_bin: int | None
     worst_harmonic: int | None
     flags: tuple
 
@@ -114,6 +121,7 @@ def analyze(samples, cycles, bits=None, check=True):
     if outside <= floor:
         sndr = snr = sfdr = np.inf
         thd = -np.inf
+        spur_bin = worst_harmonic = None
         flags.append("no power outside the signal bin, so SNDR is infinite and the record "
                      "does not exercise the converter")
     else:

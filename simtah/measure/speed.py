@@ -13,6 +13,9 @@ from simtah.measure import coherent, histogram, quantizer, spectrum
 SPECTRUM_SAMPLES = 2**20
 HISTOGRAM_CODES = 10**7
 
+# Cycles of the slow tone, whose codes stay at the clipped peak for thousands of samples
+SLOW_CYCLES = 11
+
 # Timed calls of each function, after one untimed call
 REPEATS = 5
 
@@ -29,7 +32,7 @@ def time_calls(function, *arguments):
 
 
 def main():
-    """Time the spectrum of 2**20 samples and the histogram of 10**7 codes."""
+    """Time the spectrum of 2**20 samples and the histogram of 10**7 codes of two tones."""
     usable = len(os.sched_getaffinity(0))
     print(f"cores: {usable} usable of {os.cpu_count()}, numpy {np.__version__}, "
           f"{REPEATS} timed calls each")
@@ -47,6 +50,13 @@ def main():
     codes = quantizer.ideal(1.01 * np.sin(phase + 0.3), 12)
     median, least = time_calls(histogram.sine_histogram, codes)
     print(f"histogram of {HISTOGRAM_CODES} codes: median {median:.3f} s, least {least:.3f} s")
+
+    # Histogram of a slow tone from its clipped peak, the repeat search's worst case
+    phase = 2 * np.pi * SLOW_CYCLES * np.arange(HISTOGRAM_CODES) / HISTOGRAM_CODES
+    codes = quantizer.ideal(1.01 * np.cos(phase), 12)
+    median, least = time_calls(histogram.sine_histogram, codes)
+    print(f"histogram of {HISTOGRAM_CODES} codes of a slow tone from its peak: "
+          f"median {median:.3f} s, least {least:.3f} s")
     return 0
 
 

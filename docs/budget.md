@@ -8,22 +8,40 @@ whenever a bench or a layout changes.
 
 You can compare each step with the budget that the architecture gives it for
 a 2-core machine. The figures come from `.ci/run` on a clean clone of commit
-"Shield the switch straps and add off-state and hold capacitance benches",
-with an empty HOME, run under `taskset -c 0,1` on an 8-core machine, so that
-two cores were used. The layout, pytest and signoff lines are the larger of
-two repeats of each step alone in that clone under the same `taskset`.
+"Measurement core: coherent tones, spectral figures, sine-histogram DNL and
+INL", with an empty HOME, run under `taskset -c 0,1` on an 8-core machine, so
+that two cores were used. The layout, pytest and signoff lines are the larger
+of two repeats of each step alone in that clone under the same `taskset`.
 
 | Step | Measured on 2 cores | Budget on 2 cores |
 |---|---|---|
 | apt packages | 3 s | 5 min for installs and venv |
-| venv and pip packages | 15 s | (in the line above) |
+| venv and pip packages, matplotlib included | 17 s | (in the line above) |
 | build from source (`make layouts`) | 0.3 s | 3 min |
-| pytest | 1.0 s | 4 min |
-| `signoff run signoff/tah.toml` whole | 7.3 s | 30 min |
-| whole `.ci/run` | 26 s | 60 min |
+| pytest, 139 tests | 2.2 s | 4 min |
+| `signoff run signoff/tah.toml` whole | 5.7 s | 30 min |
+| whole `.ci/run` | 28 s | 60 min |
 
-The same `signoff run` took 4.6 s on all 8 cores. Its drc step takes most of
-that time.
+## Measurement speed
+
+`python -m simtah.measure.speed` times each measurement five times after one
+untimed call, on the records below. It ran under `taskset -c 0,1` on the
+8-core machine above, with numpy 2.4.6, so two cores were usable.
+
+| Measurement | Record | Median |
+|---|---|---|
+| `spectrum.analyze` | 2^20 samples of a 16-bit prime tone | 0.041 s |
+| `histogram.sine_histogram` | 10^7 codes of a 12-bit prime tone | 0.323 s |
+| `histogram.sine_histogram` | 10^7 codes of a 12-bit tone of 11 cycles from its clipped peak | 0.310 s |
+
+Both are vectorised numpy. The only Python loop in the histogram runs over
+trial repeat periods, one for each code of the span. Each trial compares 256
+probed samples first and the whole record only when they match. The search
+alone took a median of 0.13 s of each histogram above, timed the same way
+over all 4096 trial periods. An earlier form of the search compared growing
+stretches from the start of the record and took 3.6 s on the slow tone, run
+once on all 8 cores, because its codes stay at the peak for thousands of
+samples.
 
 ## Benches
 

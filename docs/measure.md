@@ -45,8 +45,8 @@ number table". A record with no power outside the signal bin reports an
 infinite SNDR and is flagged rather than raised. An ideal quantizer driven at
 fs/4 gives such a record.
 
-To pick a tone, ask `prime_cycles` for the largest prime count below your
-target. For the worked case of the same post, 2048 samples at 125 MS/s and
+To pick a tone, ask `prime_cycles` for the largest prime count at or below
+your target. It takes records of up to 2^32 samples. For the worked case of the same post, 2048 samples at 125 MS/s and
 331 cycles give 20.20263671875 MHz.
 
 ## Sine-histogram DNL and INL
@@ -72,10 +72,22 @@ clipped peaks, and keep the default `trim=2`. Raise `trim` when the input did
 not clip. The LSB is the mean width of the kept codes, so DNL sums to zero
 and INL is zero at both end transitions.
 
-A record that repeats within fewer samples than the codes it spans is
+`trim` counts from the codes seen, so `trim=2` keeps codes 2 to 61 of the
+lecture's code test. The lecture's `trunc=2` keeps codes 3 to 61, because its
+linearized histogram already starts at code 1, and its DNL array carries a
+leading zero that belongs to no code. The two agree within 0.0002 LSB on the
+codes both keep. The lecture lists the raised transition under code 19, as
+the top of that code. Here it is the INL of code 20, as the bottom of that
+code.
+
+A record that repeats within as many samples as the codes it spans is
 rejected, because it tests too few input values. The lecture's "try fs/10!"
-is such a record. The search allows one code of difference between periods,
-so a sample that lands on a threshold does not hide the repeat.
+is such a record. Each sample may differ by one code from the median of the
+first five periods at its phase, and one sample in a thousand may differ
+more. So a sample that lands on a threshold, a glitch or a short start-up
+does not hide the repeat. A tone dithered by noise of about half an LSB or
+more is not caught, and its histogram shows the empty codes as missing. A
+record may span at most 2^24 codes.
 
 `by_thresholds` models a converter whose code is the number of thresholds
 below the input. A threshold moved past its neighbour then only swaps two
