@@ -75,6 +75,30 @@ def test_snr_leaves_out_the_harmonics_and_sndr_keeps_them():
     assert result.sndr_db == pytest.approx(-10 * math.log10(1e-7 + 1e-6), abs=0.05)
 
 
+def test_figures_match_a_direct_dft_of_an_odd_record():
+    print("255 samples, 23 cycles, two harmonics and noise, against a direct sum at each bin")
+    n, cycles = 255, 23
+    phase = 2 * np.pi * cycles * np.arange(n) / n
+    record = (0.9 * np.sin(phase) + 1e-3 * np.sin(2 * phase + 0.2) + 3e-4 * np.sin(5 * phase)
+              + np.random.default_rng(3).normal(0.0, 1e-4, n) + 0.05)
+
+    # Sum each bin of the first zone directly, doubled as no bin of an odd record is Nyquist
+    bins = np.arange(n // 2 + 1)
+    sums = np.exp(-2j * np.pi * np.outer(bins, np.arange(n)) / n) @ record
+    power = 2 * np.abs(sums) ** 2 / n**2
+    signal = power[cycles]
+    others = np.delete(power, [0, cycles])
+    folded = sorted({min(order * cycles % n, n - order * cycles % n) for order in range(2, 10)})
+    harmonics = power[folded].sum()
+
+    result = spectrum.analyze(record, cycles)
+    assert result.sfdr_db == pytest.approx(10 * math.log10(signal / others.max()), abs=1e-6)
+    assert result.sndr_db == pytest.approx(10 * math.log10(signal / others.sum()), abs=1e-6)
+    assert result.snr_db == pytest.approx(
+        10 * math.log10(signal / (others.sum() - harmonics)), abs=1e-6)
+    assert result.thd_db == pytest.approx(10 * math.log10(harmonics / signal), abs=1e-6)
+
+
 # Folding and the DC bin
 
 def test_harmonic_bins_fold_into_the_first_zone():
