@@ -8,19 +8,19 @@ whenever a bench or a layout changes.
 
 You can compare each step with the budget that the architecture gives it for
 a 2-core machine. The figures come from `.ci/run` on a clean clone of commit
-"Measurement core: coherent tones, spectral figures, sine-histogram DNL and
-INL", with an empty HOME, run under `taskset -c 0,1` on an 8-core machine, so
+"Compare the spectral figures with a direct DFT of an odd record", with an
+empty HOME, run under `taskset -c 0,1` on an 8-core machine, so
 that two cores were used. The layout, pytest and signoff lines are the larger
 of two repeats of each step alone in that clone under the same `taskset`.
 
 | Step | Measured on 2 cores | Budget on 2 cores |
 |---|---|---|
-| apt packages | 3 s | 5 min for installs and venv |
-| venv and pip packages, matplotlib included | 17 s | (in the line above) |
+| apt packages | 2 s | 5 min for installs and venv |
+| venv and pip packages, matplotlib included | 21 s | (in the line above) |
 | build from source (`make layouts`) | 0.3 s | 3 min |
-| pytest, 139 tests | 2.2 s | 4 min |
-| `signoff run signoff/tah.toml` whole | 5.7 s | 30 min |
-| whole `.ci/run` | 28 s | 60 min |
+| pytest, 160 tests | 2.5 s | 4 min |
+| `signoff run signoff/tah.toml` whole | 6.0 s | 30 min |
+| whole `.ci/run` | 32 s | 60 min |
 
 ## Measurement speed
 
