@@ -72,8 +72,7 @@ def bin_power(record):
 
 def _ratio_db(numerator, denominator):
     """Return 10 log10 of a power ratio, infinite when the denominator is zero."""
-    with np.errstate(divide="ignore"):
-        return float(10 * np.log10(numerator / denominator)) if denominator > 0 else np.inf
+    return float(10 * np.log10(numerator / denominator)) if denominator > 0 else np.inf
 
 
 def analyze(samples, cycles, bits=None, check=True):
