@@ -92,22 +92,16 @@ def test_threshold_raised_past_the_next_swaps_the_transitions():
 
 def test_tone_at_a_tenth_of_the_sample_rate_is_rejected():
     print("try fs/10: the tone repeats every 10 samples")
-    time = np.arange(6401) / 1e6
-    codes = quantizer.by_thresholds(32 * np.sin(2 * np.pi * 1e5 * time), np.arange(-31.0, 32.0))
+    codes = make_cases.code_test_codes(fx=1e5)
+    assert codes.size == 6401
     with pytest.raises(ValueError, match="repeats every 10 samples"):
         histogram.sine_histogram(codes)
-
-
-def tenth_rate_codes():
-    """Return the codes of the lecture's record with the tone at fs/10."""
-    time = np.arange(6401) / 1e6
-    return quantizer.by_thresholds(32 * np.sin(2 * np.pi * 1e5 * time), np.arange(-31.0, 32.0))
 
 
 @pytest.mark.parametrize("index", [0, 6000])
 def test_tenth_rate_tone_with_a_glitch_is_still_rejected(index):
     print(f"try fs/10 with sample {index} moved by 2 codes")
-    codes = tenth_rate_codes()
+    codes = make_cases.code_test_codes(fx=1e5)
     codes[index] += 2
     with pytest.raises(ValueError, match="repeats every 10 samples"):
         histogram.sine_histogram(codes)

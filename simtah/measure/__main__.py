@@ -57,12 +57,15 @@ def plot_spectrum(result, out):
     pyplot = import_pyplot()
     power = result.power.copy()
     power[0] = np.nan
+
     # Draw empty bins at a floor 10 dB under the lowest occupied percentile
     with np.errstate(divide="ignore"):
         level = 10 * np.log10(power / power[result.cycles])
     occupied = level[np.isfinite(level)]
     bottom = max(PLOT_FLOOR_DBC, 10 * np.floor(np.percentile(occupied, 1) / 10) - 10)
     level = np.where(np.isnan(level), np.nan, np.maximum(level, bottom))
+
+    # Spectrum with harmonic orders and the largest spur
     figure, axes = pyplot.subplots(figsize=(8, 4.5))
     axes.plot(np.arange(level.size), level, linewidth=0.8, color="tab:blue")
     for order, index in result.harmonic_bins.items():

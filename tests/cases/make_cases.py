@@ -18,17 +18,19 @@ def prime_tone_codes():
     return quantizer.ideal(np.sin(phase + 0.3), 8)
 
 
-def code_test_codes(raised=20, step=0.7):
+def code_test_codes(raised=20, step=0.7, fx=494e3 + np.pi):
     """Return the codes of the EE247 DNL/INL code test on the 0 to 63 axis.
 
-    The raised threshold counts from 1, as in the lecture. The tone is
-    494 kHz + pi at 1 MS/s over C = 3162 cycles, which gives 6401 samples.
+    The raised threshold counts from 1, as in the lecture. The tone of
+    494 kHz + pi at 1 MS/s runs C = 3162 cycles, which gives 6401 samples.
+    The lecture's "try fs/10!" is fx = 100 kHz, which gives 640 cycles in
+    the same 6401 samples.
     """
     bits = 6
     top = 2 ** (bits - 1) - 1
     thresholds = np.arange(-top, top + 1, dtype=float)
     thresholds[raised - 1] += step
-    fs, fx = 1e6, 494e3 + np.pi
+    fs = 1e6
     cycles = round(100 * 2**bits / (fs / fx))
     time = np.arange(int(cycles / fx * fs) + 1) / fs
     return quantizer.by_thresholds((top + 1) * np.sin(2 * np.pi * fx * time), thresholds)
