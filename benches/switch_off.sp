@@ -1,11 +1,12 @@
 * Off-state coupling of tah_main_switch
-* Gate at vss, both sides biased at 1.2 V, vin driven with 1 V AC and vout
-* held at AC ground. The current into vout gives C(vin, vout) at 1 MHz.
+* Gate at vss, both sides biased at the 1.65 V common mode, vin driven with
+* 1 V AC and vout held at AC ground. The current into vout gives C(vin, vout)
+* at 1 MHz.
 
 xswitch vin gate vout 0 tah_main_switch
 vgate gate 0 dc 0
-vdrive vin 0 dc 1.2 ac 1
-vsense vout 0 dc 1.2 ac 0
+vdrive vin 0 dc 1.65 ac 1
+vsense vout 0 dc 1.65 ac 0
 
 .control
 ac lin 1 1meg 1meg

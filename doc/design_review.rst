@@ -1,0 +1,275 @@
+Design review table
+===================
+
+The architecture of the track-and-hold went through a design review of three
+side-by-side readings, a second review of the plan, a reading of the changed
+plan with a trial of the switch at all nine points, and a reading of the
+switched-body switch with short probes. Each finding has an identifier from
+DR-1 to DR-27. This table gives one row for each, with the case that fails,
+its severity, the fix in the plan or the reason for none, and the test or run
+that covers it with its status.
+
+A step is a step of the architecture's order of work. "Open" means that the
+covering part has not landed yet, so the case stands in the reason of a row
+of ``signoff/pending`` or waits for the named step.
+
+Severity
+   high
+      A block that misses its specification could pass, or a correct block
+      or CI would fail.
+   medium
+      A check, budget or test cannot run, outgrows its slot or does not pin
+      its case, or the block loses a sample outside every row.
+   low
+      A margin, a stretch row or a rule that signoff itself refuses.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run, and status
+   * - DR-1
+     - clock_gap and ktc_agreement fail until the layout exists and had no
+       pending row. A fault aimed at an item that already fails proves
+       nothing.
+     - high
+     - The locked list holds ``tah:spec:clock_gap*`` and
+       ``tah:spec:ktc_agreement*``. A fault is listed only once its item
+       passes at every point, and names the schematic item until the layout
+       exists.
+     - ``signoff run signoff/tah.toml`` in CI compares the lock and ends open
+       on the locked rows alone. No fault is listed yet, since no item
+       passes.
+   * - DR-2
+     - ``cap_mim_m3_1`` and the extracted R and C carry no voltage in their
+       names, so a rule that fails on an unreadable limit failed soa at all
+       nine points.
+     - high
+     - MOS limits come from the device names. MIM and extracted R and C are
+       listed in a note as not judged. Any other element without a readable
+       limit fails.
+     - The soa bench and its tests (step 4). Open.
+   * - DR-3
+     - Ron was budgeted at 2 pF and mid-range, while the hold capacitance
+       rises at ss and body effect raises Ron at the top of the range.
+     - high
+     - Ron at most 331 ohm at ss, 125 C, cap high and the top of the range
+       (DR-26). The bw bench judges f3db at the bottom, middle and top of the
+       range.
+     - ``signoff sim signoff/tah.toml hold --corner ss`` gives 2.399 pF on the
+       extracted ``tah_hold`` (doc/budget.md). The bw bench is open (step 4).
+   * - DR-4
+     - The key ``tah:spec:ROW*`` still covers ``ROW/schematic`` after it
+       first passes, so a later schematic miss stays green until the layout
+       lands.
+     - medium
+     - Narrow the key to ``tah:spec:ROW`` in the landing where
+       ``ROW/schematic`` first passes at every point.
+     - No schematic item passes yet. Open (steps 3 and 4).
+   * - DR-5
+     - Reset and ben falling were never simulated, so an overlap of trk and
+       hld or a gate overstress on those edges could pass.
+     - high
+     - The RTL holds both phases low in reset and drops trk first when ben
+       falls. The Icarus bench, the soa bench and the clock_gap figure cover
+       both over the whole transient.
+     - The Icarus clock bench (step 3) and the soa bench (step 4). Open.
+   * - DR-6
+     - A datasheet compared with committed figures could never pass, because
+       CI's short run cannot reproduce a full-length run.
+     - medium
+     - Commit the full run's value table with its command and commit. CI only
+       regenerates the datasheet from that table and compares.
+     - The datasheet generator (step 7). Open.
+   * - DR-7
+     - About 90 transient runs at up to 60 s each do not fit the CI slot on
+       2 cores.
+     - medium
+     - A CI-length run takes at most 15 s on the extracted netlist (DR-21).
+       doc/budget.md keeps the run count and time of every bench.
+     - doc/budget.md holds the measured time of every CI step on 2 cores.
+       Bench times are open (steps 3 and 4).
+   * - DR-8
+     - A histogram test written from "the code below and the code above" let
+       a port that raises the wrong threshold pass.
+     - medium
+     - The lecture's code test on the 0 to 63 axis, with the code taken as
+       the count of thresholds below the input, DNL(19) = +0.7 and
+       DNL(20) = -0.7 LSB, and a second case at another threshold.
+     - ``tests/test_histogram.py`` passes in CI. Its bound of 0.05 LSB on
+       every other code is a listed miss at 0.052 LSB on code 54.
+   * - DR-9
+     - The noise bench and the bw cross-check read switch devices by name,
+       which extraction renames, so both runs would be void once the layout
+       lands.
+     - high
+     - Ron comes from a small DC current step at the pins in track, and Ch
+       from .ac at vout in hold. Benches probe only pins and labelled nets.
+     - ``benches/hold.sp`` and ``benches/switch_off.sp`` probe pins only. The
+       noise and bw benches are open (step 4).
+   * - DR-10
+     - The switch was sized for bandwidth. With the body at vss the Ron swing
+       holds SFDR near 60 dB, and a wider switch adds signal-dependent
+       channel charge.
+     - high
+     - A body switched by phase, a switch of about 20 um at L 0.5 um, and a
+       gate fall within 0.2 ns. The fft bench sets the width at all nine
+       points.
+     - ``tah_main_switch`` takes finger width, length and count as
+       parameters. The fft bench is open (step 3).
+   * - DR-11
+     - The facing source and drain straps of a 40 um switch extract to a few
+       fF, near -57 dB of feedthrough.
+     - high
+     - A budget of 1.2 fF for the extracted C(vin, vout), with vss shields
+       over the gates between the straps.
+     - ``signoff sim signoff/tah.toml switch_off`` gives 0.243 fF extracted at
+       tt, ss and ff, against 4.06 fF without shields (doc/budget.md). The
+       whole block is open (step 6).
+   * - DR-12
+     - A trnoise step far below RC forces about 1.8 million time points a
+       record, and a 15 percent check on a 256-sample variance fails a
+       correct circuit at about half the points.
+     - high
+     - trnoise steps once per sample with its knots at the sampling instants.
+       ktc_agreement judges rms on at least 1024 samples at tt within
+       10 percent.
+     - The noise bench (step 4). Open.
+   * - DR-13
+     - A p-well tied to vin in hold forward-biases into the hold node and
+       clamps vout near vin - 0.6 V.
+     - high
+     - The well is tied to vin only while the switch is on, through a small
+       NMOS that shares the boosted gate, and to vss while it is off. The
+       1.65 V common mode of DR-20 replaces the earlier 1.2 V.
+     - The drawn ``tah_main_switch`` still has its body on the vss ring. The
+       switched body comes with ``tah_switch`` (step 3) and its primitive
+       (step 5). Open.
+   * - DR-14
+     - SFDR counted the DC bin, and an fs/4 record of an ideal quantizer could
+       raise instead of being flagged.
+     - high
+     - Bin 0 is out of every sum and of the spur search. An infinite SNDR is
+       reported and flagged.
+     - ``tests/test_spectrum.py`` passes in CI. A DC level ten times the tone
+       leaves every figure unchanged, and the fs/4 record is rejected by the
+       record check and flagged without it.
+   * - DR-15
+     - With trnoise in the pedestal bench, the 30-sample sigma would read
+       about 46 uV of kT/C over about 27 uV of mismatch.
+     - low
+     - The pedestal bench carries no trnoise.
+     - The pedestal bench (step 4). Open.
+   * - DR-16
+     - The gate was pulled to vss only while hld was high. In the gap after
+       trk falls, after ben falls and in reset, the gate floats high and vout
+       keeps following vin. Feedthrough run with hld high never saw it.
+     - high
+     - Pull the gate to vss through a series device whenever trk or ben is
+       low, and let hld only recharge the boost capacitor. The feedthrough
+       bench runs in all four off states and reports the worst.
+     - Pending rows ``tah:spec:sfdr*`` and ``tah:spec:feedthrough*``.
+       ``tah_switch`` (step 3) and the feedthrough bench (step 4) are open.
+   * - DR-17
+     - No binding figure was checked under mismatch, so a dummy switch that
+       cancels channel charge passes on nominal devices and misses on real
+       ones.
+     - high
+     - No dummy switch is used. Every binding row that mismatch moves gets a
+       twin of 30 fixed-seed samples at its worst point once the layout
+       exists, in CI where the budget allows and in the mismatch study
+       otherwise.
+     - Pending row ``simtah:study:mismatch``. Open (steps 6 and 8).
+   * - DR-18
+     - The Ron swing and the turn-off instant were budgeted apart but add in
+       phase. With the body at vss no width reached 66 dB at all nine points
+       in a trial.
+     - high
+     - A body switched by phase in an isolated p-well, one budget of
+       16 ps/V for the sum of the delay slopes, a gate fall of 0.2 ns at a
+       fixed rate, and a boost capacitor at least 20 times the switch gate.
+     - The fft bench at all nine points (step 3). Open.
+   * - DR-19
+     - A twin that misses outside CI had no place on the pending list.
+     - medium
+     - The locked row ``simtah:study:mismatch`` stays until a recorded study
+       on the released commit shows every twin outside CI passing.
+     - The row stands in ``signoff/pending``, which ``signoff lock`` accepts.
+       The study is open (step 8).
+   * - DR-20
+     - At a 1.2 V common mode the top of the range left at most 2.8 V of
+       boost within the 5.0 V gate-to-body limit, so soa would fail at every
+       corner.
+     - high
+     - The body follows the source in track, so the gate sits only the boost
+       above the body. The common mode is 1.65 V and the input spans 0.65 to
+       2.65 V.
+     - ``benches/switch_off.sp`` biases at 1.65 V. The soa bench is open
+       (step 4).
+   * - DR-21
+     - The CI budget was not recounted for the mismatch twins, and the
+       trial's transistor bootstrap took 37 to 48 s a run.
+     - medium
+     - A twin enters CI only with its measured cost in doc/budget.md. A
+       CI-length run stays within 15 s, and the fft bench's CI length is set
+       by measurement.
+     - doc/budget.md. Open (steps 3 and 6).
+   * - DR-22
+     - A twin of clock_gap cannot run, since its 30 samples agree and signoff
+       rejects such a twin.
+     - low
+     - Twins go only to rows that mismatch moves. The configuration gives the
+       reason beside each row without one.
+     - ``signoff/tah.toml`` once the layout exists (step 6). Open.
+   * - DR-23
+     - Bootstrap NMOS devices other than the switch see up to 5.8 V from a
+       boosted gate to a vss body. Series protection devices do not limit
+       that pair.
+     - high
+     - Every NMOS whose gate can be boosted sits in the switched isolated
+       p-well. A PMOS whose n-well is the top plate precharges the top plate.
+       A doubler's NMOS sits in an isolated p-well at vdd.
+     - ``tah_switch`` (step 3) and the soa bench at every corner (step 4).
+       Open.
+   * - DR-24
+     - Only hld reset the bottom plate, so the top plate floated at vin plus
+       the boost through every gap, after ben falls and in reset, and
+       overstressed or drained through the top-plate PMOS.
+     - high
+     - The bottom plate is pulled to vss by the condition that pulls the gate
+       down, delayed until the gate has fallen. hld only precharges the top
+       plate.
+     - ``tah_switch`` (step 3) and the soa bench in those states (step 4).
+       Open.
+   * - DR-25
+     - A body tie that shares the gate does not meet both well conditions by
+       itself. A 2 um tie forward-biases the drain junction by up to 0.88 V,
+       a 0.42 um tie leaves the gate 5.02 V above the well, and no row saw
+       the forward bias.
+     - high
+     - Set the tie width and the gate rise together at all nine points, let
+       the vss tie go before the gate rises, and place the vss tie device
+       outside the isolated well. The soa bench prints forward_v, which
+       junction_bias holds to 0.4 V.
+     - Pending row ``tah:spec:junction_bias*``. The soa bench is open
+       (step 4).
+   * - DR-26
+     - A budget of 332 ohm into 2.40 pF gives 199.8 MHz, below the row.
+     - low
+     - The budget is 331 ohm.
+     - doc/budget.md states 331 ohm. The bw bench is open (step 4).
+   * - DR-27
+     - If trk came first after ben rises, the first track phase found the
+       boost capacitor empty, and the fft bench's 8 warm-up samples hid it.
+     - medium
+     - The first phase after ben rises is hld.
+     - The Icarus clock bench (step 3). Open.
+
+The review kept two points as they are. The variant rows hold the release
+until the differential and 5 V versions are built, since the pending list
+names every unbuilt part. A negative ``max`` on ``ft_db`` was judged
+correctly by signoff in the review's scratch run.

@@ -1,0 +1,196 @@
+"""Design review table tests."""
+
+import io
+from pathlib import Path
+
+import docutils.core
+import docutils.nodes
+import docutils.utils
+import pytest
+
+REVIEW = Path(__file__).resolve().parents[1] / "doc" / "design_review.rst"
+HEADER = [
+    "Id",
+    "Failing case",
+    "Severity",
+    "Fix, or reason for none",
+    "Test or run, and status",
+]
+FINDINGS = [f"DR-{number}" for number in range(1, 28)]
+SEVERITIES = {"high", "medium", "low"}
+
+
+def read_table(text):
+    """Parse reStructuredText and return the rows of its one table.
+
+    Any docutils warning or error raises ValueError, so a broken table, a
+    stray markup character or an unknown directive fails.
+    """
+    messages = io.StringIO()
+    settings = {"halt_level": 2, "report_level": 2, "warning_stream": messages}
+    try:
+        document = docutils.core.publish_doctree(text, settings_overrides=settings)
+    except docutils.utils.SystemMessage as error:
+        raise ValueError(f"docutils: {error}") from error
+    if messages.getvalue():
+        raise ValueError(f"docutils: {messages.getvalue().strip()}")
+
+    # Take the single table
+    tables = list(document.findall(docutils.nodes.table))
+    if len(tables) != 1:
+        raise ValueError(f"expected one table, found {len(tables)}")
+
+    # Collect each row's cell texts
+    rows = []
+    for row in tables[0].findall(docutils.nodes.row):
+        cells = [" ".join(entry.astext().split()) for entry in row.findall(docutils.nodes.entry)]
+        rows.append(cells)
+    return rows
+
+
+def check_review(text):
+    """Return the finding rows, raising ValueError on any departure."""
+    rows = read_table(text)
+
+    # Check the header
+    if not rows or rows[0] != HEADER:
+        raise ValueError(f"header is {rows[:1]}, expected {HEADER}")
+    findings = rows[1:]
+
+    # Check each row's cells and severity
+    for cells in findings:
+        if any(not cell for cell in cells):
+            raise ValueError(f"row {cells[0]} has an empty cell")
+        if cells[2] not in SEVERITIES:
+            raise ValueError(f"row {cells[0]} has severity {cells[2]!r}")
+
+    # Check the identifiers in order
+    identifiers = [cells[0] for cells in findings]
+    if identifiers != FINDINGS:
+        raise ValueError(f"identifiers are {identifiers}, expected DR-1 to DR-27 in order")
+    return findings
+
+
+def check_review_file(path):
+    """Read a review table file and check it."""
+    return check_review(Path(path).read_text(encoding="utf-8"))
+
+
+def review_text():
+    return REVIEW.read_text(encoding="utf-8")
+
+
+def swap_rows(text, first, second):
+    """Return the text with two list-table rows exchanged."""
+    marker = "   * - "
+    head, *rows = text.split(marker)
+    tail = rows[-1]
+    split = tail.index("\n\n") + 2
+    rows[-1], closing = tail[:split], tail[split:]
+    order = [row.split("\n", 1)[0] for row in rows]
+    first_index, second_index = order.index(first), order.index(second)
+    rows[first_index], rows[second_index] = rows[second_index], rows[first_index]
+    return head + "".join(marker + row for row in rows) + closing
+
+
+# Committed table
+
+def test_committed_table_holds_every_finding_with_a_severity():
+    print(f"reading {REVIEW}")
+    findings = check_review_file(REVIEW)
+    print(f"{len(findings)} rows, severities {sorted({cells[2] for cells in findings})}")
+    assert [cells[0] for cells in findings] == FINDINGS
+
+
+def test_second_review_cases_use_their_review_ids():
+    print("SR-1 and SR-2 are gone, DR-16 and DR-17 name the two cases")
+    text = review_text()
+    assert "SR-1" not in text and "SR-2" not in text
+    findings = dict((cells[0], cells) for cells in check_review(text))
+    assert "hld" in findings["DR-16"][1]
+    assert "mismatch" in findings["DR-17"][1]
+
+
+# Broken input
+
+def test_missing_file_fails():
+    print("reading a review table that does not exist")
+    with pytest.raises(FileNotFoundError):
+        check_review_file(REVIEW.parent / "no_review.rst")
+
+
+def test_row_with_a_missing_cell_fails():
+    print("dropping the severity cell of DR-26")
+    text = review_text()
+    start = text.index("   * - DR-26\n")
+    text = text[:start] + text[start:].replace("     - low\n", "", 1)
+    with pytest.raises(ValueError, match="docutils"):
+        check_review(text)
+
+
+def test_broken_grid_table_fails():
+    print("a grid table whose right border is one column short")
+    text = (
+        "+----+------+\n"
+        "| Id | Case |\n"
+        "+====+======+\n"
+        "| DR-1 | x |\n"
+        "+----+------+\n"
+    )
+    with pytest.raises(ValueError, match="docutils"):
+        read_table(text)
+
+
+def test_unclosed_literal_fails():
+    print("the closing quotes of the literal on DR-17 lost")
+    text = review_text().replace("``simtah:study:mismatch``. Open", "``simtah:study:mismatch. Open", 1)
+    with pytest.raises(ValueError, match="docutils"):
+        check_review(text)
+
+
+def test_renamed_column_fails():
+    print("the severity column headed Priority")
+    text = review_text().replace("     - Severity\n", "     - Priority\n", 1)
+    with pytest.raises(ValueError, match="header"):
+        check_review(text)
+
+
+def test_empty_cell_fails():
+    print("the fix of DR-27 left empty")
+    text = review_text().replace("     - The first phase after ben rises is hld.\n", "     -\n", 1)
+    with pytest.raises(ValueError, match="empty cell"):
+        check_review(text)
+
+
+def test_unknown_severity_fails():
+    print("severity 'severe' on DR-1")
+    text = review_text().replace("     - high\n", "     - severe\n", 1)
+    with pytest.raises(ValueError, match="severity 'severe'"):
+        check_review(text)
+
+
+def test_missing_finding_fails():
+    print("DR-12 renamed to DR-28")
+    text = review_text().replace("   * - DR-12\n", "   * - DR-28\n", 1)
+    with pytest.raises(ValueError, match="identifiers"):
+        check_review(text)
+
+
+def test_findings_out_of_order_fail():
+    print("DR-1 and DR-2 exchanged")
+    text = swap_rows(review_text(), "DR-1", "DR-2")
+    with pytest.raises(ValueError, match="identifiers"):
+        check_review(text)
+
+
+def test_second_table_fails():
+    print("a second table after the review table")
+    text = review_text() + "\n.. list-table::\n\n   * - a\n     - b\n"
+    with pytest.raises(ValueError, match="one table"):
+        check_review(text)
+
+
+def test_empty_input_fails():
+    print("an empty document")
+    with pytest.raises(ValueError, match="one table"):
+        check_review("")

@@ -37,6 +37,7 @@ specification not built yet. No release is cut while that list holds a row.
 | ngspice | the benches |
 | Python 3.11 or newer, `make` | the build |
 | numpy, and matplotlib for plots | the measurements, from PyPI |
+| pytest and docutils | the tests, and the reStructuredText check of the design review table, from PyPI |
 | the SKY130 kit in `$PDK_ROOT` (`sky130A`) | layers, rules and models |
 
 `.ci/run` installs the Debian and PyPI packages the project uses and creates
@@ -53,5 +54,5 @@ machine's own, and `.ci/run` stops at once if one is missing.
 | `schematic/` | hand-written SPICE subcircuits of each cell |
 | `benches/` | ngspice decks |
 | `signoff/` | configuration, locked specification, pending list |
-| `tests/` | pytest tests of the generators and the measurements; `tests/cases/` holds the records the project writes |
-| `docs/` | layout and measurement guides, review table, time and capacitance budget |
+| `tests/` | pytest tests of the generators, the measurements and the design review table; `tests/cases/` holds the records the project writes |
+| `doc/` | layout and measurement guides, the design review table `doc/design_review.rst`, time and capacitance budget |

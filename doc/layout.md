@@ -36,7 +36,7 @@ The returned `Mos` gives each of these as a box, and an outline of all but
 the implants. You draw the ring, the thick-oxide marker `hvi` and any well
 around the outline, and you tie the shields to vss. Without shields, the
 facing source and drain stripes of an eight-finger 5 um switch extracted to
-4.06 fF from input to output, and with them to 0.243 fF (`docs/budget.md`).
+4.06 fF from input to output, and with them to 0.243 fF (`doc/budget.md`).
 
 ## Guard rings
 
@@ -61,3 +61,9 @@ metal 3 plate 0.5 um beyond it. The side must be at least the kit's 1 um.
 
 `python -m simtah.cells build/gds` writes both with their default sizes. Call
 `build(...)` of a cell module with other sizes to get a variant.
+
+`tah_main_switch` is the first drawing of the switch, 40 um wide with its body
+on the vss ring. The block's switch is about 20 um wide and sits in an
+isolated p-well over deep n-well, whose body is tied to vin while the switch
+is on and to vss while it is off. That drawing comes with `tah_switch` and the
+isolated p-well ring of the primitive sweeps.

@@ -77,21 +77,23 @@ metal 3 overlap across the capm, where the capm plate, tied to metal 4, lies
 between them. That makes the extracted hold capacitance about 4 percent higher than
 the model alone, which is pessimistic for bandwidth and optimistic for kT/C.
 
-At ss the extracted 2.40 pF exceeds the 2.25 pF on which the architecture's
-on-resistance budget was set. For 200 MHz the switch then needs at most
-1 / (2 pi 200 MHz 2.40 pF) = 332 ohm at ss, 125 C and the top of the input
-range, not 340 ohm. The bw bench will judge this on the whole block.
+At ss the extracted 2.40 pF exceeds the 2.25 pF on which the first
+on-resistance budget was set. Into 2.40 pF, 332 ohm gives 199.8 MHz, just
+below the row, so the budget for the switch is 331 ohm at ss, 125 C and the
+top of the input range (DR-26 of the design review). The bw bench will judge
+the bandwidth on the whole block.
 
 ## Switch coupling in hold
 
 The budget for the extracted C(vin, vout) in hold is 1.2 fF. The strap
 shields of `tah_main_switch` (eight 5 um fingers, L 0.5 um) bring it well
-under that.
+under that. The `switch_off` bench holds the gate at vss and biases both sides
+at the 1.65 V common mode.
 
 | Run | Netlist | C(vin, vout) |
 |---|---|---|
 | `signoff sim signoff/tah.toml switch_off --corner tt`, shields on | extracted | 0.243 fF, the same at ss and ff |
-| `signoff sim signoff/tah.toml switch_off --corner tt --schematic` | schematic | 0.0000003 fF |
+| `signoff sim signoff/tah.toml switch_off --corner tt --schematic` | schematic | 0.0000000009 fF |
 | sum of the coupling capacitors between vin and vout nets in the extracted netlist of `signoff run`, shields on | extracted | 0.243 fF |
 | the same sum, on the first drawing without shields (commit 287c78b) | extracted | 4.06 fF |
 

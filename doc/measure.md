@@ -157,5 +157,5 @@ estimate's own spread with 6401 samples.
 ## Speed
 
 `python -m simtah.measure.speed` times the spectrum of 2^20 samples and the
-histogram of 10^7 codes. Both are vectorised, and `docs/budget.md` keeps the
+histogram of 10^7 codes. Both are vectorised, and `doc/budget.md` keeps the
 figures.
