@@ -8,19 +8,20 @@ whenever a bench or a layout changes.
 
 You can compare each step with the budget that the architecture gives it for
 a 2-core machine. The figures come from `.ci/run` on a clean clone of commit
-"Compare the spectral figures with a direct DFT of an odd record", with an
-empty HOME, run under `taskset -c 0,1` on an 8-core machine, so
-that two cores were used. The layout, pytest and signoff lines are the larger
-of two repeats of each step alone in that clone under the same `taskset`.
+"Move the documents to doc/ and turn the review into doc/design_review.rst
+with DR-1 to DR-27", with an empty HOME, run under `taskset -c 0,1` on an
+8-core machine, so that two cores were used. The layout, pytest and signoff
+lines are the larger of two repeats of each step alone in that clone under the
+same `taskset`.
 
 | Step | Measured on 2 cores | Budget on 2 cores |
 |---|---|---|
-| apt packages | 2 s | 5 min for installs and venv |
-| venv and pip packages, matplotlib included | 21 s | (in the line above) |
-| build from source (`make layouts`) | 0.3 s | 3 min |
-| pytest, 160 tests | 2.5 s | 4 min |
-| `signoff run signoff/tah.toml` whole | 6.0 s | 30 min |
-| whole `.ci/run` | 32 s | 60 min |
+| apt packages | 3 s | 5 min for installs and venv |
+| venv and pip packages, matplotlib and docutils included | 19 s | (in the line above) |
+| build from source (`make layouts`) | 0.4 s | 3 min |
+| pytest, 173 tests | 4.1 s | 4 min |
+| `signoff run signoff/tah.toml` whole | 6.3 s | 30 min |
+| whole `.ci/run` | 34 s | 60 min |
 
 ## Measurement speed
 
