@@ -141,39 +141,33 @@ def test_broken_grid_table_fails():
         read_table(text)
 
 
-def test_unclosed_literal_fails():
-    print("the closing quotes of the literal on DR-17 lost")
-    text = review_text().replace("``simtah:study:mismatch``. Open", "``simtah:study:mismatch. Open", 1)
-    with pytest.raises(ValueError, match="docutils"):
-        check_review(text)
+# Each edit below must make the committed table fail
+EDITS = [
+    (
+        "the closing quotes of the literal on DR-17 lost",
+        "``simtah:study:mismatch``. Open",
+        "``simtah:study:mismatch. Open",
+        "docutils",
+    ),
+    ("the severity column headed Priority", "     - Severity\n", "     - Priority\n", "header"),
+    (
+        "the fix of DR-27 left empty",
+        "     - The first phase after ben rises is hld.\n",
+        "     -\n",
+        "empty cell",
+    ),
+    ("severity 'severe' on DR-1", "     - high\n", "     - severe\n", "severity 'severe'"),
+    ("DR-12 renamed to DR-28", "   * - DR-12\n", "   * - DR-28\n", "identifiers"),
+]
 
 
-def test_renamed_column_fails():
-    print("the severity column headed Priority")
-    text = review_text().replace("     - Severity\n", "     - Priority\n", 1)
-    with pytest.raises(ValueError, match="header"):
-        check_review(text)
-
-
-def test_empty_cell_fails():
-    print("the fix of DR-27 left empty")
-    text = review_text().replace("     - The first phase after ben rises is hld.\n", "     -\n", 1)
-    with pytest.raises(ValueError, match="empty cell"):
-        check_review(text)
-
-
-def test_unknown_severity_fails():
-    print("severity 'severe' on DR-1")
-    text = review_text().replace("     - high\n", "     - severe\n", 1)
-    with pytest.raises(ValueError, match="severity 'severe'"):
-        check_review(text)
-
-
-def test_missing_finding_fails():
-    print("DR-12 renamed to DR-28")
-    text = review_text().replace("   * - DR-12\n", "   * - DR-28\n", 1)
-    with pytest.raises(ValueError, match="identifiers"):
-        check_review(text)
+@pytest.mark.parametrize("description, old, new, message", EDITS)
+def test_edited_table_fails(description, old, new, message):
+    print(description)
+    text = review_text()
+    assert old in text
+    with pytest.raises(ValueError, match=message):
+        check_review(text.replace(old, new, 1))
 
 
 def test_findings_out_of_order_fail():
