@@ -80,19 +80,6 @@ def review_text():
     return REVIEW.read_text(encoding="utf-8")
 
 
-def swap_rows(text, first, second):
-    """Return the text with two list-table rows exchanged."""
-    marker = "   * - "
-    head, *rows = text.split(marker)
-    tail = rows[-1]
-    split = tail.index("\n\n") + 2
-    rows[-1], closing = tail[:split], tail[split:]
-    order = [row.split("\n", 1)[0] for row in rows]
-    first_index, second_index = order.index(first), order.index(second)
-    rows[first_index], rows[second_index] = rows[second_index], rows[first_index]
-    return head + "".join(marker + row for row in rows) + closing
-
-
 # Committed table
 
 def test_committed_table_holds_every_finding_with_a_severity():
@@ -119,15 +106,6 @@ def test_missing_file_fails():
         check_review_file(REVIEW.parent / "no_review.rst")
 
 
-def test_row_with_a_missing_cell_fails():
-    print("dropping the severity cell of DR-26")
-    text = review_text()
-    start = text.index("   * - DR-26\n")
-    text = text[:start] + text[start:].replace("     - low\n", "", 1)
-    with pytest.raises(ValueError, match="docutils"):
-        check_review(text)
-
-
 def test_broken_grid_table_fails():
     print("a grid table whose right border is one column short")
     text = (
@@ -149,6 +127,7 @@ EDITS = [
         "``simtah:study:mismatch. Open",
         "docutils",
     ),
+    ("the fix cell of DR-15 dropped", "     - The pedestal bench carries no trnoise.\n", "", "docutils"),
     ("the severity column headed Priority", "     - Severity\n", "     - Priority\n", "header"),
     (
         "the fix of DR-27 left empty",
@@ -171,8 +150,10 @@ def test_edited_table_fails(description, old, new, message):
 
 
 def test_findings_out_of_order_fail():
-    print("DR-1 and DR-2 exchanged")
-    text = swap_rows(review_text(), "DR-1", "DR-2")
+    print("the identifiers of DR-1 and DR-2 exchanged")
+    text = review_text().replace("   * - DR-1\n", "   * - DR-0\n", 1)
+    text = text.replace("   * - DR-2\n", "   * - DR-1\n", 1).replace("   * - DR-0\n", "   * - DR-2\n", 1)
+    assert text.index("   * - DR-2\n") < text.index("   * - DR-1\n")
     with pytest.raises(ValueError, match="identifiers"):
         check_review(text)
 
