@@ -4,10 +4,11 @@ PYTHON_BASE ?= python3
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 GDS := build/gds
+CLOCK := build/clock
 
-.PHONY: all venv layouts signoff test clean
+.PHONY: all venv layouts clock clock-test signoff test clean
 
-all: layouts signoff
+all: layouts clock signoff
 
 # Virtual environment with the package, its test extras and plotting
 $(VENV)/.installed: pyproject.toml
@@ -22,15 +23,38 @@ venv: $(VENV)/.installed
 layouts: venv
 	$(PYTHON) -m simtah.cells $(GDS)
 
+# Clock library for the d_cosim model of ngspice
+# vlnggen writes the library and its object folder into the working folder,
+# and ngspice exits 0 even when the build fails, so check for the library.
+$(CLOCK)/tah_clock.so: rtl/tah_clock.v
+	rm -rf $@ $(CLOCK)/tah_clock_obj_dir
+	mkdir -p $(CLOCK)
+	cd $(CLOCK) && ngspice vlnggen $(CURDIR)/rtl/tah_clock.v </dev/null
+	test -f $@
+
+clock: $(CLOCK)/tah_clock.so
+
+# Clock bench under Icarus
+$(CLOCK)/tah_clock_tb.vvp: rtl/tah_clock_tb.v rtl/tah_clock.v
+	mkdir -p $(CLOCK)
+	iverilog -g2005 -Wall -o $@ rtl/tah_clock_tb.v rtl/tah_clock.v
+
+clock-test: $(CLOCK)/tah_clock_tb.vvp
+	vvp -n $<
+
 # Whole sign-off run; a last line of SIGNOFF PASS is the only sign-off
-signoff: layouts
+signoff: layouts clock
 	signoff run signoff/tah.toml
 
 test: venv
 	@echo "== pytest"
 	$(PYTHON) -m pytest -q
+	@echo "== clock bench"
+	$(MAKE) --no-print-directory clock-test
 	@echo "== layouts"
 	$(MAKE) --no-print-directory layouts
+	@echo "== clock library"
+	$(MAKE) --no-print-directory clock
 	@echo "== signoff run signoff/tah.toml"
 	signoff run signoff/tah.toml
 	@echo "== signoff/pending"

@@ -5,9 +5,11 @@ The architecture of the track-and-hold went through a design review of three
 side-by-side readings, a second review of the plan, a reading of the changed
 plan with a trial of the switch at all nine points, and a reading of the
 switched-body switch with short probes. Each finding has an identifier from
-DR-1 to DR-27. This table gives one row for each, with the case that fails,
-its severity, the fix in the plan or the reason for none, and the test or run
-that covers it with its status.
+DR-1 to DR-27. The design of the schematic-level switch added the findings
+SD-1 to SD-10 from its sizing runs, ngspice runs of exploration decks that the repository does not keep, outside
+CI at the 9 points of the specification. This table gives one row
+for each, with the case that fails, its severity, the fix in the plan or the
+reason for none, and the test or run that covers it with its status.
 
 A step is a step of the architecture's order of work. "Open" means that the
 covering part has not landed yet, so the case stands in the reason of a row
@@ -41,9 +43,11 @@ Severity
        ``tah:spec:ktc_agreement*``. A fault is listed only once its item
        passes at every point, and names the schematic item until the layout
        exists.
-     - ``signoff run signoff/tah.toml`` in CI compares the lock and ends open
-       on the locked rows alone. No fault is listed yet, since no item
-       passes.
+     - ``signoff run signoff/tah.toml`` in CI compares the lock. The
+       schematic items of sfdr, sndr, supply_current and clock_gap pass at
+       all 9 points, and the fault boost_cap_tenth names
+       ``spec:sfdr/schematic``. clock_gap's fault and ktc_agreement are
+       open (step 4).
    * - DR-2
      - ``cap_mim_m3_1`` and the extracted R and C carry no voltage in their
        names, so a rule that fails on an unreadable limit failed soa at all
@@ -69,7 +73,9 @@ Severity
      - medium
      - Narrow the key to ``tah:spec:ROW`` in the landing where
        ``ROW/schematic`` first passes at every point.
-     - No schematic item passes yet. Open (steps 3 and 4).
+     - The keys of sfdr, sndr, supply_current and clock_gap are narrowed
+       to ``tah:spec:ROW`` in the landing where their schematic items
+       first pass at all 9 points. The other rows are open (step 4).
    * - DR-5
      - Reset and ben falling were never simulated, so an overlap of trk and
        hld or a gate overstress on those edges could pass.
@@ -77,7 +83,9 @@ Severity
      - The RTL holds both phases low in reset and drops trk first when ben
        falls. The Icarus bench, the soa bench and the clock_gap figure cover
        both over the whole transient.
-     - The Icarus clock bench (step 3) and the soa bench (step 4). Open.
+     - The Icarus clock bench checks reset and run falling in each of the
+       four states and passes. clock_gap_ns is read over the whole
+       transient, start-up included. The soa bench is open (step 4).
    * - DR-6
      - A datasheet compared with committed figures could never pass, because
        CI's short run cannot reproduce a full-length run.
@@ -119,8 +127,9 @@ Severity
      - A body switched by phase, a switch of about 20 um at L 0.5 um, and a
        gate fall within 0.2 ns. The fft bench sets the width at all nine
        points.
-     - ``tah_main_switch`` takes finger width, length and count as
-       parameters. The fft bench is open (step 3).
+     - ``tah_switch`` uses four 5 um fingers with the body switched. The
+       fft bench passes sfdr at all 9 points on the schematic, worst at ff
+       and 125 C.
    * - DR-11
      - The facing source and drain straps of a 40 um switch extract to a few
        fF, near -57 dB of feedthrough.
@@ -138,7 +147,9 @@ Severity
      - trnoise steps once per sample with its knots at the sampling instants.
        ktc_agreement judges rms on at least 1024 samples at tt within
        10 percent.
-     - The noise bench (step 4). Open.
+     - The fft bench steps its trnoise source once per sample with knots
+       at the sampling instants and passes sndr at all 9 points. The noise
+       bench is open (step 4).
    * - DR-13
      - A p-well tied to vin in hold forward-biases into the hold node and
        clamps vout near vin - 0.6 V.
@@ -172,8 +183,9 @@ Severity
      - Pull the gate to vss through a series device whenever trk or ben is
        low, and let hld only recharge the boost capacitor. The feedthrough
        bench runs in all four off states and reports the worst.
-     - Pending rows ``tah:spec:sfdr*`` and ``tah:spec:feedthrough*``.
-       ``tah_switch`` (step 3) and the feedthrough bench (step 4) are open.
+     - ``tah_switch`` pulls the gate down whenever trk or ben is low. The
+       fft bench passes at all 9 points. The feedthrough bench in the four
+       off states is open (step 4).
    * - DR-17
      - No binding figure was checked under mismatch, so a dummy switch that
        cancels channel charge passes on nominal devices and misses on real
@@ -192,7 +204,9 @@ Severity
      - A body switched by phase in an isolated p-well, one budget of
        16 ps/V for the sum of the delay slopes, a gate fall of 0.2 ns at a
        fixed rate, and a boost capacitor at least 20 times the switch gate.
-     - The fft bench at all nine points (step 3). Open.
+     - The fft bench at all 9 points passes sfdr on the schematic. The
+       trk-to-turn-off delay moves by 3 to 5 ps per volt of input in the
+       sizing runs. The gate fell in at most 0.18 ns (SD-8).
    * - DR-19
      - A twin that misses outside CI had no place on the pending list.
      - medium
@@ -208,8 +222,9 @@ Severity
      - The body follows the source in track, so the gate sits only the boost
        above the body. The common mode is 1.65 V and the input spans 0.65 to
        2.65 V.
-     - ``benches/switch_off.sp`` biases at 1.65 V. The soa bench is open
-       (step 4).
+     - ``tah_switch`` and the fft bench run at a 1.65 V common mode. The
+       least terminal-pair margin was 1.46 V in the sizing runs at all 9
+       points. The soa bench is open (step 4).
    * - DR-21
      - The CI budget was not recounted for the mismatch twins, and the
        trial's transistor bootstrap took 37 to 48 s a run.
@@ -233,8 +248,9 @@ Severity
      - Every NMOS whose gate can be boosted sits in the switched isolated
        p-well. A PMOS whose n-well is the top plate precharges the top plate.
        A doubler's NMOS sits in an isolated p-well at vdd.
-     - ``tah_switch`` (step 3) and the soa bench at every corner (step 4).
-       Open.
+     - Every NMOS with a boosted gate in ``tah_switch`` has the well as
+       its body, and the top plate is precharged by a PMOS on a top-plate
+       n-well. The soa bench is open (step 4).
    * - DR-24
      - Only hld reset the bottom plate, so the top plate floated at vin plus
        the boost through every gap, after ben falls and in reset, and
@@ -243,8 +259,9 @@ Severity
      - The bottom plate is pulled to vss by the condition that pulls the gate
        down, delayed until the gate has fallen. hld only precharges the top
        plate.
-     - ``tah_switch`` (step 3) and the soa bench in those states (step 4).
-       Open.
+     - ``tah_switch`` ties the bottom plate to the well once the gate has
+       fallen, and the well goes to vss. The soa bench in those states is
+       open (step 4).
    * - DR-25
      - A body tie that shares the gate does not meet both well conditions by
        itself. A 2 um tie forward-biases the drain junction by up to 0.88 V,
@@ -255,7 +272,8 @@ Severity
        the vss tie go before the gate rises, and place the vss tie device
        outside the isolated well. The soa bench prints forward_v, which
        junction_bias holds to 0.4 V.
-     - Pending row ``tah:spec:junction_bias*``. The soa bench is open
+     - ``tah_switch`` uses a 1 um tie and a well capacitance (SD-2).
+       Pending row ``tah:spec:junction_bias*``. The soa bench is open
        (step 4).
    * - DR-26
      - A budget of 332 ohm into 2.40 pF gives 199.8 MHz, below the row.
@@ -267,7 +285,102 @@ Severity
        boost capacitor empty, and the fft bench's 8 warm-up samples hid it.
      - medium
      - The first phase after ben rises is hld.
-     - The Icarus clock bench (step 3). Open.
+     - The Icarus clock bench checks that hld comes first after ben rises,
+       also after a restart, and passes.
+   * - SD-1
+     - With a 0.4 pF boost capacitor the top plate fell to 2.1 to 2.5 V
+       after each sample, so the precharge PMOS, whose n-well is the top
+       plate, had its vdd diffusion 0.7 to 1.05 V forward-biased until
+       hld.
+     - high
+     - The boost capacitor is a 28 um MIM, about 1.6 pF. vdd minus the top
+       plate stayed at 0.29 to 0.36 V in the sizing runs at all 9 points.
+     - Pending row ``tah:spec:junction_bias*``. The soa bench is open
+       (step 4).
+   * - SD-2
+     - The rising gate coupled the floating well up by about 0.6 V per
+       volt before the tie conducted, and the well overtook vout by up to
+       0.77 V. The schematic has no p-well to deep n-well capacitance to
+       damp it.
+     - high
+     - A 7 um MIM from the well to vss and a tie of W 1 um, L 0.5 um. The
+       well stayed within 0.03 V of vout in the sizing runs.
+     - Pending row ``tah:spec:junction_bias*``. The soa bench is open
+       (step 4).
+   * - SD-3
+     - The floating bottom plate was dragged to -0.55 V while the gate
+       drew charge from the top plate, 0.5 V below the well that holds the
+       bottom-plate device.
+     - high
+     - A 12 um MIM on the bottom plate, and the bottom plate tied to the
+       well while off, so it cannot fall below it.
+     - Pending row ``tah:spec:junction_bias*``. The soa bench is open
+       (step 4).
+   * - SD-4
+     - With the gate of the top-plate PMOS pulled to the top plate while
+       off, that PMOS and its pull-up saw the top plate against a switch
+       gate already at vss until the bottom plate fell, 5.07 V in one
+       sizing run.
+     - high
+     - The gate of the top-plate PMOS goes to vdd while off, so no gate of
+       the bootstrap sees the top plate against the low switch gate. The
+       least terminal-pair margin was 1.46 V in the sizing runs at all 9
+       points.
+     - Pending row ``tah:spec:soa*``. The soa bench is open (step 4).
+   * - SD-5
+     - The middle node of the PMOS stack of the delayed-off gate and the
+       node after a slow pull-up were pushed 0.4 to 0.8 V beyond the rails
+       when both inputs switched.
+     - medium
+     - The late input drives the device next to the output, and a weak
+       first pull-down makes the delay, so every node is driven when the
+       other input moves.
+     - Pending row ``tah:spec:junction_bias*``. The soa bench is open
+       (step 4).
+   * - SD-6
+     - ngspice stalled at clock edges with a time step of 1e-22 s at
+       random points, with the default current and charge tolerances and
+       with the trial's tighter ones.
+     - medium
+     - abstol 1e-8 and chgtol 1e-12 in the fft bench.
+     - ``signoff run signoff/tah.toml``, 18 fft runs at the 9 points and
+       in the fault copy. Passes.
+   * - SD-7
+     - At a relative tolerance of 1e-5 the fft bench's figures moved by 4
+       dB with the maximum step and read 4 dB low.
+     - medium
+     - A relative tolerance of 1e-6 with a 400 ps maximum step, within
+       0.08 dB of 20 ps.
+     - The step and tolerance sweep in doc/budget.md. Done.
+   * - SD-8
+     - The gate fell in 0.28 to 0.33 ns at ss and 125 C, 90 to 10 percent,
+       against a budget of 0.2 ns. Larger pull-down devices did not help,
+       since the 1 um devices of the switch-off gate that drives the 12 um
+       pull-down rose over 0.6 ns.
+     - medium
+     - The switch-off gate has 2 um NMOS and 4 um PMOS devices. The fall
+       took at most 0.18 ns in the sizing runs at all 9 points, and the
+       turn-off moved by at most 2 ps per volt of input.
+     - Sizing runs at all 9 points. Done. The edge plot in doc/fft.md
+       shows one edge.
+   * - SD-9
+     - trnoise does not repeat from run to run, so sfdr_db and sndr_db of
+       a 64-sample record move by about 2 dB between identical runs.
+     - medium
+     - None. The worst point keeps about 19 dB over the sfdr row and 18 dB
+       over the sndr row.
+     - ``signoff run signoff/tah.toml``, the spec check. Passes.
+   * - SD-10
+     - The fault boost_cap_tenth is not caught. With the boost capacitor
+       cut to a tenth the schematic still met sfdr at every point, worst
+       67.5 dB at ff and 125 C, since the switched body leaves little that
+       depends on the boost.
+     - medium
+     - None that keeps the design. The nominal design is not weakened to
+       catch the fault.
+     - The fault runs only with ``--release``, and
+       ``simtah:fault:boost_cap_tenth`` stays in ``signoff/pending``.
+       Open.
 
 The review kept two points as they are. The variant rows hold the release
 until the differential and 5 V versions are built, since the pending list

@@ -16,7 +16,8 @@ HEADER = [
     "Fix, or reason for none",
     "Test or run, and status",
 ]
-FINDINGS = [f"DR-{number}" for number in range(1, 28)]
+# Review findings, then the findings of the switch design
+FINDINGS = [f"DR-{number}" for number in range(1, 28)] + [f"SD-{number}" for number in range(1, 11)]
 SEVERITIES = {"high", "medium", "low"}
 
 
@@ -67,7 +68,7 @@ def check_review(text):
     # Check the identifiers in order
     identifiers = [cells[0] for cells in findings]
     if identifiers != FINDINGS:
-        raise ValueError(f"identifiers are {identifiers}, expected DR-1 to DR-27 in order")
+        raise ValueError(f"identifiers are {identifiers}, expected DR-1 to DR-27 and SD-1 to SD-10 in order")
     return findings
 
 

@@ -1,0 +1,86 @@
+* Bootstrapped sampling switch
+* The main NMOS sits in an isolated p-well over deep n-well at vdd. The
+* p-well to deep n-well junction is no device here, since extraction brings
+* it as capacitance. Every NMOS whose gate can be boosted sits in that well.
+* All devices are nfet_g5v0d10v5, pfet_g5v0d10v5 and cap_mim_m3_1.
+
+.subckt tah_switch vin vout trk hld ben vdd vss
+
+* Switch-off condition, off = not (trk and ben)
+* It drives the 12 um gate pull-down, so its rise sets the start of the gate fall.
+XLN1 off trk na vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5
+XLN2 na ben vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5
+XLP1 off trk vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5
+XLP2 off ben vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5
+
+* Switch-on condition
+XLN3 on off vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5
+XLP3 on off vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5
+
+* Delayed on. The weak first pull-down delays its rise and leaves its fall
+* fast. The larger second stage loads onb, which keeps the fall of on from
+* coupling onb below vss.
+XDN1 onb on vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2
+XDP1 onb on vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5
+XDN2 ond onb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5
+XDP2 ond onb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5
+
+* Delayed off, offd = not (on or ond), rises after the gate has fallen and
+* falls before the gate rises. The stack puts the late input next to the
+* output, so its middle node is discharged before both devices turn off.
+XLN4 offd on vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5
+XLN5 offd ond vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5
+XLP4 offd ond nb vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5
+XLP5 nb on vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5
+
+* Gate pull-down through a protection device
+XGP gate vdd gp vss sky130_fd_pr__nfet_g5v0d10v5 w=12 l=0.5
+XGD gp off vss vss sky130_fd_pr__nfet_g5v0d10v5 w=12 l=0.5
+
+* Main switch, four fingers in the well
+XS1 vout gate vin well sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5
+XS2 vout gate vin well sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5
+XS3 vout gate vin well sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5
+XS4 vout gate vin well sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5
+
+* Well tie to vin while on, sharing the gate
+XBT well gate vin well sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5
+
+* Well tie to vss while off, outside the well in the substrate ring
+XBO well offd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5
+
+* Well capacitance. It damps the kick that the rising gate couples into the
+* floating well, so the well never overtakes vout. Extraction adds the p-well
+* to deep n-well junction on top of it.
+XCW well vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+
+* Boost capacitor, about 1.6 pF. It is sized so that the top plate stays
+* within 0.4 V of vdd after the switch gate has taken its charge.
+XCB top bottom sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+
+* Bottom plate capacitance. It holds the floating bottom plate while the gate
+* draws charge from the top plate at both edges.
+XCBB bottom vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+
+* Bottom plate to vin while on, and to the well while off
+XBL bottom gate vin well sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5
+XBD bottom offd well well sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5
+
+* Top plate to gate. Its gate x follows the bottom plate while on and sits at
+* vdd while off, so no gate of the bootstrap sees the top plate against a
+* low switch gate. The capacitance on x keeps the falling switch gate from
+* coupling x below the well.
+XTG gate x top top sky130_fd_pr__pfet_g5v0d10v5 w=3 l=0.5
+XXB x gate bottom well sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5
+XCX x vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XXV x on vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5
+XXP x vdd xn vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5
+XXN xn on bottom vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5
+
+* Top plate precharge during hld, n-well on the top plate
+XPC vdd xp top top sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5
+XPX xp bottom top top sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4
+XPP xp vdd xq vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5
+XPN xq hld vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5
+
+.ends tah_switch

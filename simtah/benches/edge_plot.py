@@ -1,0 +1,238 @@
+"""Switch turn-off edge plot."""
+
+import argparse
+import math
+import pathlib
+import sys
+from dataclasses import dataclass
+
+import numpy as np
+
+from simtah.benches.fft import crossings
+from simtah.benches.raw import read_raw
+
+# Vectors written by the fft_probe deck
+GATE = "v(xdut.xswitch.gate)"
+WELL = "v(xdut.xswitch.well)"
+VOUT = "v(vout)"
+VIN = "v(vin)"
+TRK = "v(trk)"
+VECTORS = ("time", GATE, WELL, VOUT, VIN, TRK)
+
+# Share of the span drawn before the trk fall
+LEAD = 0.2
+
+# Gate above vin at which the switch counts as turning off
+OVERDRIVE_VOLTS = 1.0
+
+# Levels of the fall measurements, as shares of the level before trk falls
+UPPER = 0.9
+LOWER = 0.1
+
+
+@dataclass(frozen=True)
+class Edge:
+    """Instants of one turn-off edge, in seconds, and the levels before it.
+
+    start and stop bound the window that was searched. trk_fall is trk through
+    half its high level, and before is trk through 90 % of it on the way down,
+    where the gate and well levels are taken.
+    """
+
+    start: float
+    stop: float
+    trk_fall: float
+    before: float
+    gate_level: float
+    well_level: float
+    gate_upper: float
+    gate_lower: float
+    well_lower: float
+    gate_off: float
+
+    @property
+    def gate_fall_ns(self):
+        """Gate fall time from 90 % to 10 % of its level."""
+        return (self.gate_lower - self.gate_upper) * 1e9
+
+    @property
+    def well_low_ns(self):
+        """Time from the gate at 10 % to the well at 10 % of its level."""
+        return (self.well_lower - self.gate_lower) * 1e9
+
+    @property
+    def gate_off_ns(self):
+        """Time from the trk fall to the gate through vin plus the overdrive."""
+        return (self.gate_off - self.trk_fall) * 1e9
+
+
+def window(time, edge, span):
+    """Return the start and stop of the span around edge, cut to the record, in seconds.
+
+    Raises ValueError when the span is not a positive number or edge lies
+    outside the record.
+    """
+    if not math.isfinite(span) or span <= 0:
+        raise ValueError(f"span must be a positive number of ns, got {span * 1e9:g}")
+    if not math.isfinite(edge) or not time[0] <= edge <= time[-1]:
+        raise ValueError(f"edge at {edge * 1e9:g} ns lies outside the record "
+                         f"{time[0] * 1e9:g} to {time[-1] * 1e9:g} ns")
+    return max(time[0], edge - LEAD * span), min(time[-1], edge + (1 - LEAD) * span)
+
+
+def windowed(waves, start, stop):
+    """Return every vector of VECTORS from start to stop, with both ends interpolated."""
+    time = waves["time"]
+    inside = (time > start) & (time < stop)
+    instants = np.concatenate(([start], time[inside], [stop]))
+    return {name: np.interp(instants, time, waves[name]) for name in VECTORS}
+
+
+def nearest(instants, edge):
+    """Return the instant nearest to edge, the earlier one of two at equal distance."""
+    return float(instants[np.argmin(np.abs(np.asarray(instants) - edge))])
+
+
+def first_fall(time, values, level, after, what):
+    """Return the first instant later than after at which values fall through level.
+
+    Raises ValueError naming what when they do not fall through it within time.
+    """
+    _, falls = crossings(time, values, level)
+    later = falls[falls > after]
+    if not later.size:
+        raise ValueError(f"{what} does not fall through {level:.3g} V within the window; "
+                         f"widen --span")
+    return float(later[0])
+
+
+def measure(waves, edge, span):
+    """Return the Edge of the trk fall nearest to edge within span, all in seconds."""
+    missing = [name for name in VECTORS if name not in waves]
+    if missing:
+        raise ValueError(f"the raw file has no vector {', '.join(missing)}")
+    start, stop = window(waves["time"], edge, span)
+    cuts = windowed(waves, start, stop)
+    time = cuts["time"]
+
+    # Find the trk fall and the instant just before it
+    high = float(cuts[TRK].max())
+    falls = crossings(time, cuts[TRK], high / 2)[1] if high > 0 else np.array([])
+    if not falls.size:
+        raise ValueError(f"trk does not fall between {start * 1e9:g} and {stop * 1e9:g} ns")
+    trk_fall = nearest(falls, edge)
+    _, starts = crossings(time, cuts[TRK], UPPER * high)
+    starts = starts[starts <= trk_fall]
+    if not starts.size:
+        raise ValueError("trk starts to fall before the window; move --edge later or widen --span")
+    before = float(starts[-1])
+
+    # Take the levels just before trk falls
+    gate_level = float(np.interp(before, time, cuts[GATE]))
+    well_level = float(np.interp(before, time, cuts[WELL]))
+    if gate_level <= 0:
+        raise ValueError(f"the gate is at {gate_level:.3g} V before trk falls, not high")
+    if well_level <= 0:
+        raise ValueError(f"the well is at {well_level:.3g} V before trk falls, not above vss")
+
+    # Time the falls of gate and well
+    gate_upper = first_fall(time, cuts[GATE], UPPER * gate_level, before, "the gate")
+    gate_lower = first_fall(time, cuts[GATE], LOWER * gate_level, gate_upper, "the gate")
+    well_lower = first_fall(time, cuts[WELL], LOWER * well_level, before, "the well")
+    gate_off = first_fall(time, cuts[GATE] - cuts[VIN], OVERDRIVE_VOLTS, before,
+                          "the gate above vin")
+    return Edge(start=start, stop=stop, trk_fall=trk_fall, before=before,
+                gate_level=gate_level, well_level=well_level, gate_upper=gate_upper,
+                gate_lower=gate_lower, well_lower=well_lower, gate_off=gate_off)
+
+
+def check_png_path(path):
+    """Raise ValueError unless path names a PNG file in a folder that exists."""
+    if path.suffix.lower() != ".png":
+        raise ValueError(f"plot {path} must end in .png")
+    if not path.parent.is_dir():
+        raise ValueError(f"plot {path} is in a folder that does not exist")
+
+
+def plot(waves, result, path, raw_name):
+    """Write gate, well, vout, vin and trk over the window of result to a PNG file.
+
+    raw_name names the raw file and its run folder in the title.
+    """
+    from matplotlib.backends.backend_agg import FigureCanvasAgg
+    from matplotlib.figure import Figure
+
+    # Cut the window, time counted from the trk fall
+    cuts = windowed(waves, result.start, result.stop)
+    relative = (cuts["time"] - result.trk_fall) * 1e9
+    figure = Figure(figsize=(8, 4.5))
+    FigureCanvasAgg(figure)
+    axes = figure.add_subplot()
+
+    # Draw the waves
+    labels = {GATE: "switch gate", WELL: "p-well", VOUT: "vout", VIN: "vin", TRK: "trk"}
+    for name, label in labels.items():
+        axes.plot(relative, cuts[name], label=label, linewidth=1.0)
+
+    # Mark the measured instants
+    marks = [(result.gate_upper, GATE, "gate 90 %"), (result.gate_lower, GATE, "gate 10 %"),
+             (result.well_lower, WELL, "well 10 %"),
+             (result.gate_off, GATE, f"gate at vin + {OVERDRIVE_VOLTS:g} V")]
+    for instant, name, label in marks:
+        level = float(np.interp(instant, waves["time"], waves[name]))
+        axes.plot((instant - result.trk_fall) * 1e9, level, "o", markersize=4, color="black")
+        axes.annotate(label, ((instant - result.trk_fall) * 1e9, level),
+                      textcoords="offset points", xytext=(6, 4), fontsize=8)
+
+    # Label the plot
+    axes.set_xlabel("time from the trk fall (ns)")
+    axes.set_ylabel("voltage (V)")
+    axes.set_title(f"{raw_name}, switch turn-off at the trk fall at "
+                   f"{result.trk_fall * 1e9:.3f} ns")
+    axes.grid(True, alpha=0.3)
+    axes.legend(loc="upper right", fontsize=8)
+    figure.tight_layout()
+    figure.savefig(path, dpi=120)
+
+
+def parser():
+    """Return the argument parser."""
+    command = argparse.ArgumentParser(
+        prog="python -m simtah.benches.edge_plot",
+        description="Plot and time the switch turn-off around one fall of trk, "
+                    "from a raw file of the fft_probe deck.")
+    command.add_argument("raw", help="fft_probe.raw of one run")
+    command.add_argument("png", help="plot to write")
+    command.add_argument("--edge", type=float, required=True, metavar="TIME_NS",
+                         help="time near the trk fall, in ns")
+    command.add_argument("--span", type=float, default=3.0, metavar="NS",
+                         help="width of the window, in ns (default 3)")
+    return command
+
+
+def main(argv=None):
+    """Plot one edge and print its times; return 0, or 1 when it cannot be measured."""
+    arguments = parser().parse_args(argv)
+    raw, png = pathlib.Path(arguments.raw), pathlib.Path(arguments.png)
+    try:
+        check_png_path(png)
+        print(f"edge_plot: reading {raw}")
+        waves = read_raw(raw)
+        result = measure(waves, arguments.edge * 1e-9, arguments.span * 1e-9)
+        print(f"trk_fall_ns = {result.trk_fall * 1e9:.4f}")
+        print(f"gate_fall_ns = {result.gate_fall_ns:.4f}")
+        print(f"well_low_ns = {result.well_low_ns:.4f}")
+        print(f"gate_off_ns = {result.gate_off_ns:.4f}")
+        plot(waves, result, png, f"{raw.resolve().parent.name}/{raw.name}")
+        print(f"edge_plot: wrote {png}")
+    except OSError as error:
+        print(f"edge_plot: {error.filename}: {error.strerror}", file=sys.stderr)
+        return 1
+    except ValueError as error:
+        print(f"edge_plot: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

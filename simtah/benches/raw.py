@@ -1,0 +1,52 @@
+"""ngspice raw file reader."""
+
+import numpy as np
+
+
+def read_raw(path):
+    """Return {name: array} of the first real plot of an ngspice binary raw file.
+
+    Raises ValueError on a missing header line, a complex or padded plot, or a
+    data block whose length does not match the header.
+    """
+    with open(path, "rb") as handle:
+        content = handle.read()
+
+    # Split header and data
+    marker = b"Binary:\n"
+    start = content.find(marker)
+    if start < 0:
+        raise ValueError(f"{path}: no binary data block")
+    header = content[:start].decode("ascii", errors="replace").splitlines()
+
+    # Read the counts and flags
+    fields = {}
+    for line in header:
+        key, _, value = line.partition(":")
+        if value and not line.startswith("\t"):
+            fields.setdefault(key.strip(), value.strip())
+    for key in ("Flags", "No. Variables", "No. Points"):
+        if key not in fields:
+            raise ValueError(f"{path}: header has no '{key}' line")
+    if fields["Flags"] != "real":
+        raise ValueError(f"{path}: plot is '{fields['Flags']}', not real")
+    try:
+        count = int(fields["No. Variables"])
+        points = int(fields["No. Points"])
+    except ValueError as error:
+        raise ValueError(f"{path}: unreadable counts in the header") from error
+
+    # Read the variable names
+    names = [line.split("\t")[2] for line in header if line.startswith("\t") and len(line.split("\t")) > 3]
+    if len(names) != count or count < 2:
+        raise ValueError(f"{path}: header lists {len(names)} variables, expected {count}")
+
+    # Read the data of the first plot
+    size = count * points * 8
+    block = content[start + len(marker):start + len(marker) + size]
+    if len(block) != size or points < 2:
+        raise ValueError(f"{path}: data block holds {len(block)} bytes, expected {size}")
+    data = np.frombuffer(block, dtype="<f8").reshape(points, count)
+    if not np.all(np.isfinite(data)):
+        raise ValueError(f"{path}: data block holds non-finite values")
+    return {name: data[:, index].copy() for index, name in enumerate(names)}

@@ -7,14 +7,17 @@ bootstrapped switch, the MIM hold capacitor or the guard rings on every chip.
 
 The first block is a single-ended bootstrapped track-and-hold (`tah`) that
 samples a 2 Vpp input at 10 MS/s onto a 2 pF MIM hold capacitor from a 3.3 V
-supply. Its specification is `signoff/tah.limits.toml`.
+supply. Its specification is `signoff/tah.limits.toml`. A digital clock model
+in `rtl/` drives it in the benches.
 
 ## Commands
 
 | Command | What it does |
 |---|---|
-| `make` | builds every layout from its generator into `build/gds/` and runs `signoff run signoff/tah.toml` |
-| `make test` | runs the pytest suite, builds the layouts, runs `signoff run signoff/tah.toml` whole and prints `signoff/pending` |
+| `make` | builds every layout from its generator into `build/gds/` and the clock library into `build/clock/`, and runs `signoff run signoff/tah.toml` |
+| `make test` | runs the pytest suite and the Icarus clock bench, builds the layouts and the clock library, runs `signoff run signoff/tah.toml` whole and prints `signoff/pending` |
+| `make clock` | builds the d_cosim library of `rtl/tah_clock.v` with Verilator through ngspice's `vlnggen` |
+| `make clock-test` | runs `rtl/tah_clock_tb.v` under Icarus |
 
 `make test` is the test command that CI runs through `.ci/run`. The build
 writes only under `build/`.
@@ -34,7 +37,9 @@ specification not built yet. No release is cut while that list holds a row.
 | KLayout and its Python module `klayout` | layout generators, the kit's DRC deck |
 | Magic | extraction, Magic's full DRC rules |
 | Netgen | LVS |
-| ngspice | the benches |
+| ngspice | the benches, with its `vlnggen` script and the d_cosim model |
+| Verilator and g++ | the clock library for ngspice |
+| Icarus Verilog (`iverilog`, `vvp`) | the clock bench |
 | Python 3.11 or newer, `make` | the build |
 | numpy, and matplotlib for plots | the measurements, from PyPI |
 | pytest and docutils | the tests, and the reStructuredText check of the design review table, from PyPI |
@@ -51,8 +56,10 @@ machine's own, and `.ci/run` stops at once if one is missing.
 | `simtah/layout/` | layer table and rule values, boxes and via stacks, thick-oxide MOS, guard rings, MIM units and arrays |
 | `simtah/cells/` | the cells `tah_hold` and `tah_main_switch`; `python -m simtah.cells OUTDIR` writes their GDS |
 | `simtah/measure/` | coherent tones, spectral figures, sine-histogram DNL and INL; `python -m simtah.measure` runs them on a file |
-| `schematic/` | hand-written SPICE subcircuits of each cell |
+| `schematic/` | hand-written SPICE subcircuits of each cell, `tah` and `tah_switch` among them |
+| `rtl/` | the clock model `tah_clock.v` and its Icarus bench |
 | `benches/` | ngspice decks |
+| `simtah/benches/` | post scripts of the benches and the raw file reader |
 | `signoff/` | configuration, locked specification, pending list |
-| `tests/` | pytest tests of the generators, the measurements and the design review table; `tests/cases/` holds the records the project writes |
-| `doc/` | layout and measurement guides, the design review table `doc/design_review.rst`, time and capacitance budget |
+| `tests/` | pytest tests of the generators, the measurements, the post scripts and the design review table; `tests/cases/` holds the records the project writes and `tests/faults/` the fault patches |
+| `doc/` | layout, measurement and fft bench guides, the design review table `doc/design_review.rst`, time and capacitance budget |

@@ -46,13 +46,52 @@ samples.
 
 ## Benches
 
-No spec row reads a bench yet, so `signoff run` runs none. The two benches
-below are for characterisation and run by `signoff sim`.
+`signoff run` runs the fft bench for the rows sfdr, sndr, supply_current and
+clock_gap, once at each of the 9 points, and the fault boost_cap_tenth runs it
+9 times more on its patched copy. The other two benches are for
+characterisation and run by `signoff sim`.
 
-| Bench | Runs in one call | What it prints |
-|---|---|---|
-| `hold` | one `.ac` point on `tah_hold` | `c_pf`, the capacitance from vout to vss |
-| `switch_off` | one `.ac` point on `tah_main_switch` | `c_vin_vout_ff`, C(vin, vout) with the gate at vss |
+| Bench | Runs in one `signoff run` | Time of one run | What it prints |
+|---|---|---|---|
+| `fft`, 64 samples with 31 cycles | 9, and 9 in the fault copy | 12.7 s at ss and 125 C, 14.0 s at tt and 27 C | `hold_pf`, `ktc_uv`, `sfdr_db`, `sndr_db`, `enob`, `idd_ua`, `clock_gap_ns` |
+| `fft_full`, 256 samples with 127 cycles, outside CI | none | 46.8 s at ff and 125 C, 47.6 s at tt and 27 C | the same |
+| `hold` | none | one `.ac` point | `c_pf`, the capacitance from vout to vss |
+| `switch_off` | none | one `.ac` point | `c_vin_vout_ff`, C(vin, vout) with the gate at vss |
+
+The times are of `ngspice -b` alone on copies of the schematic decks that
+`signoff run signoff/tah.toml` wrote into `build/signoff/tah/spec/fft/`, each
+pinned to one core with `taskset` while three others ran on other cores of the
+8-core machine. The full-length runs are the same decks with 256 samples and
+127 cycles, as `benches/fft_full.sp` sets them. The architecture bounds a CI
+run at 15 s on the extracted netlist. The extracted netlist does not exist
+yet, so the bound is met only on the schematic so far.
+
+### Step and tolerance sweep of the fft bench
+
+The fft bench needs a maximum step and a relative tolerance that resolve the
+turn-off without making the run too long. The sweep ran copies of the tt,
+27 C schematic deck above with the kT/C source set to zero, so that only
+numerical error moves the figures.
+
+| Relative tolerance | Maximum step | SFDR | SNDR | Time |
+|---|---|---|---|---|
+| 1e-4 | 200 ps | 87.19 dB | 81.11 dB | 7.9 s |
+| 1e-5 | 400 ps | 81.39 dB | 79.62 dB | 8.4 s |
+| 1e-5 | 200 ps | 81.42 dB | 79.64 dB | 14.4 s |
+| 1e-5 | 100 ps | 80.92 dB | 79.32 dB | 20.2 s |
+| 1e-5 | 50 ps | 81.25 dB | 79.54 dB | 27.8 s |
+| 1e-5 | 20 ps | 84.74 dB | 84.25 dB | 57.0 s |
+| 1e-6 | 400 ps | 85.11 dB | 84.65 dB | 13.3 s |
+| 1e-6 | 200 ps | 85.10 dB | 84.62 dB | 15.1 s |
+| 1e-6 | 100 ps | 85.10 dB | 84.63 dB | 20.5 s |
+| 1e-6 | 50 ps | 85.10 dB | 84.64 dB | 28.6 s |
+| 1e-6 | 20 ps | 85.03 dB | 84.54 dB | 57.0 s |
+| 1e-7 | 200 ps | stalled at a clock edge | | 54.9 s |
+
+At 1e-6 every step from 20 ps to 400 ps gives the same SFDR within 0.08 dB.
+At 1e-5 the figures wander by 4 dB, and the trial's 50 ps with 1e-5 reads
+4 dB low here. The bench uses 1e-6 and 400 ps. Four runs shared the machine
+in each group of the sweep, so the times compare only roughly.
 
 ## Hold capacitance
 
