@@ -165,9 +165,9 @@ def plot(waves, result, path, raw_name):
     # Cut the window, time counted from the trk fall
     cuts = windowed(waves, result.start, result.stop)
     relative = (cuts["time"] - result.trk_fall) * 1e9
-    figure = Figure(figsize=(8, 4.5))
+    figure = Figure(figsize=(8, 6.5))
     FigureCanvasAgg(figure)
-    axes = figure.add_subplot()
+    axes, detail = figure.subplots(2, 1, sharex=True, height_ratios=(2, 1))
 
     # Draw the waves
     labels = {GATE: "switch gate", WELL: "p-well", VOUT: "vout", VIN: "vin", TRK: "trk"}
@@ -184,8 +184,16 @@ def plot(waves, result, path, raw_name):
         axes.annotate(label, ((instant - result.trk_fall) * 1e9, level),
                       textcoords="offset points", xytext=(6, 4), fontsize=8)
 
+    # Draw vin and vout from their values at the trk fall, so the stop of vout shows
+    for name, label in ((VIN, "vin"), (VOUT, "vout")):
+        start = float(np.interp(result.trk_fall, waves["time"], waves[name]))
+        detail.plot(relative, (cuts[name] - start) * 1e3, label=label, linewidth=1.0)
+    detail.set_ylabel("change from the trk fall (mV)")
+    detail.set_xlabel("time from the trk fall (ns)")
+    detail.grid(True, alpha=0.3)
+    detail.legend(loc="upper left", fontsize=8)
+
     # Label the plot
-    axes.set_xlabel("time from the trk fall (ns)")
     axes.set_ylabel("voltage (V)")
     axes.set_title(f"{raw_name}, switch turn-off at the trk fall at "
                    f"{result.trk_fall * 1e9:.3f} ns")

@@ -8,20 +8,22 @@ whenever a bench or a layout changes.
 
 You can compare each step with the budget that the architecture gives it for
 a 2-core machine. The figures come from `.ci/run` on a clean clone of commit
-"Move the documents to doc/ and turn the review into doc/design_review.rst
-with DR-1 to DR-27", with an empty HOME, run under `taskset -c 0,1` on an
-8-core machine, so that two cores were used. The layout, pytest and signoff
-lines are the larger of two repeats of each step alone in that clone under the
-same `taskset`.
+da113c1, "Add the clock model, the schematic-level bootstrapped
+track-and-hold with a switched-body switch, and the fft bench", with an empty
+HOME, run under `taskset -c 0,1` on an 8-core machine, so that two cores were
+used. The build, pytest and signoff lines are single runs of each step alone
+in that clone under the same `taskset`, after the whole run.
 
 | Step | Measured on 2 cores | Budget on 2 cores |
 |---|---|---|
-| apt packages | 3 s | 5 min for installs and venv |
-| venv and pip packages, matplotlib and docutils included | 19 s | (in the line above) |
-| build from source (`make layouts`) | 0.4 s | 3 min |
-| pytest, 173 tests | 4.1 s | 4 min |
-| `signoff run signoff/tah.toml` whole | 6.3 s | 30 min |
-| whole `.ci/run` | 34 s | 60 min |
+| apt packages and tool check | 2 s | 5 min for installs and venv |
+| venv and pip packages, matplotlib and docutils included | 17 s | (in the line above) |
+| build from source, `make layouts` | 0.3 s | 3 min |
+| build from source, `make clock` from an empty `build/clock` | 8.7 s | (in the line above) |
+| pytest, 255 tests and 2 listed misses | 4.1 s | 4 min |
+| Icarus clock bench, `make clock-test` | 0.4 s | (in the line above) |
+| `signoff run signoff/tah.toml` whole, 9 fft runs | 76 s | 30 min |
+| whole `.ci/run` | 110 s | 60 min |
 
 ## Measurement speed
 
@@ -47,51 +49,56 @@ samples.
 ## Benches
 
 `signoff run` runs the fft bench for the rows sfdr, sndr, supply_current and
-clock_gap, once at each of the 9 points, and the fault boost_cap_tenth runs it
-9 times more on its patched copy. The other two benches are for
-characterisation and run by `signoff sim`.
+clock_gap, once at each of the 9 points. The fault boost_cap_tenth runs it 9
+times more on its patched copy, with `--release` only, since it is not caught
+yet (SD-10). The other two benches are for characterisation and run by
+`signoff sim`.
 
 | Bench | Runs in one `signoff run` | Time of one run | What it prints |
 |---|---|---|---|
-| `fft`, 64 samples with 31 cycles | 9, and 9 in the fault copy | 12.7 s at ss and 125 C, 14.0 s at tt and 27 C | `hold_pf`, `ktc_uv`, `sfdr_db`, `sndr_db`, `enob`, `idd_ua`, `clock_gap_ns` |
-| `fft_full`, 256 samples with 127 cycles, outside CI | none | 46.8 s at ff and 125 C, 47.6 s at tt and 27 C | the same |
+| `fft`, 64 samples with 31 cycles | 9, and 9 more in the fault copy with `--release` | 14.1 to 15.6 s | `hold_pf`, `ktc_uv`, `sfdr_db`, `sndr_db`, `enob`, `idd_ua`, `clock_gap_ns` |
+| `fft_full`, 256 samples with 127 cycles, outside CI | none | 54.4 s | the same |
 | `hold` | none | one `.ac` point | `c_pf`, the capacitance from vout to vss |
 | `switch_off` | none | one `.ac` point | `c_vin_vout_ff`, C(vin, vout) with the gate at vss |
 
-The times are of `ngspice -b` alone on copies of the schematic decks that
-`signoff run signoff/tah.toml` wrote into `build/signoff/tah/spec/fft/`, each
-pinned to one core with `taskset` while three others ran on other cores of the
-8-core machine. The full-length runs are the same decks with 256 samples and
-127 cycles, as `benches/fft_full.sp` sets them. The architecture bounds a CI
-run at 15 s on the extracted netlist. The extracted netlist does not exist
-yet, so the bound is met only on the schematic so far.
+The CI-length times are of `ngspice -b` alone on the decks that the clean
+clone's `signoff run` wrote into `build/signoff/tah/spec/fft/`, pinned to one
+otherwise idle core with `taskset`. tt and 27 C took 14.1, 15.4 and 14.7 s in
+three repeats, ss and 125 C 14.5 s, and ff and -40 C 15.6 s. Through
+`signoff sim`, with its set-up and the post script, one CI-length point took
+15.6 to 17.4 s. The full-length time is one `signoff sim signoff/tah.toml fft
+--corner tt --at temp=27 --schematic -D fft_deck=fft_full` on one core.
+
+The architecture bounds a CI-length run at 15 s on the extracted netlist.
+The schematic already sits at that bound, 0.6 s over it at ff and -40 C in
+these runs, and 64 samples is the shortest record that the architecture
+names. The extracted netlist does not exist yet. The step and tolerance
+sweep below shows no gain from a longer maximum step, since the clock edges
+and the turn-off set the step.
 
 ### Step and tolerance sweep of the fft bench
 
 The fft bench needs a maximum step and a relative tolerance that resolve the
 turn-off without making the run too long. The sweep ran copies of the tt,
-27 C schematic deck above with the kT/C source set to zero, so that only
-numerical error moves the figures.
+27 C schematic deck of the clean clone above with the kT/C source set to
+zero, so that only numerical error moves the figures. Four runs shared the
+machine at a time, so the times compare only roughly.
 
 | Relative tolerance | Maximum step | SFDR | SNDR | Time |
 |---|---|---|---|---|
-| 1e-4 | 200 ps | 87.19 dB | 81.11 dB | 7.9 s |
-| 1e-5 | 400 ps | 81.39 dB | 79.62 dB | 8.4 s |
-| 1e-5 | 200 ps | 81.42 dB | 79.64 dB | 14.4 s |
-| 1e-5 | 100 ps | 80.92 dB | 79.32 dB | 20.2 s |
-| 1e-5 | 50 ps | 81.25 dB | 79.54 dB | 27.8 s |
-| 1e-5 | 20 ps | 84.74 dB | 84.25 dB | 57.0 s |
-| 1e-6 | 400 ps | 85.11 dB | 84.65 dB | 13.3 s |
-| 1e-6 | 200 ps | 85.10 dB | 84.62 dB | 15.1 s |
-| 1e-6 | 100 ps | 85.10 dB | 84.63 dB | 20.5 s |
-| 1e-6 | 50 ps | 85.10 dB | 84.64 dB | 28.6 s |
-| 1e-6 | 20 ps | 85.03 dB | 84.54 dB | 57.0 s |
-| 1e-7 | 200 ps | stalled at a clock edge | | 54.9 s |
+| 1e-4 | 400 ps | 85.66 dB | 84.27 dB | 5.8 s |
+| 1e-5 | 400 ps | 87.15 dB | 86.37 dB | 8.9 s |
+| 1e-5 | 50 ps | 87.73 dB | 86.83 dB | 27.1 s |
+| 1e-6 | 1600 ps | 88.31 dB | 88.09 dB | 19.2 s |
+| 1e-6 | 800 ps | 88.30 dB | 88.09 dB | 15.0 s |
+| 1e-6 | 400 ps | 88.29 dB | 88.08 dB | 15.1 s |
+| 1e-6 | 100 ps | 88.31 dB | 88.09 dB | 22.1 s |
+| 1e-6 | 20 ps | 88.31 dB | 88.09 dB | 62.6 s |
 
-At 1e-6 every step from 20 ps to 400 ps gives the same SFDR within 0.08 dB.
-At 1e-5 the figures wander by 4 dB, and the trial's 50 ps with 1e-5 reads
-4 dB low here. The bench uses 1e-6 and 400 ps. Four runs shared the machine
-in each group of the sweep, so the times compare only roughly.
+At 1e-6 every step from 20 ps to 1.6 ns gives the same SFDR within 0.02 dB.
+At 1e-5 the figures read 0.6 to 1.2 dB low, and the trial's 50 ps with 1e-5
+is among them. A relative tolerance of 1e-7 stalled at a clock edge on an
+earlier sizing of the switch. The bench uses 1e-6 and 400 ps.
 
 ## Hold capacitance
 

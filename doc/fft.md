@@ -2,10 +2,10 @@
 
 The fft bench drives the bootstrapped track-and-hold `tah` with a coherent
 2 Vpp tone at 10 MS/s and judges the held samples. The block is the sampling
-switch `tah_switch` with its boost capacitor and the 2 pF hold capacitor
-`tah_hold`. A clock model made from the project's RTL makes trk, hld and
-ben, and a noise source in series with the input adds kT/C noise, so one
-record gives SFDR, SNDR, supply current and the clock gap together.
+switch `tah_switch` with its 1.6 pF boost capacitor and the 2 pF hold
+capacitor `tah_hold`. A clock model made from the project's RTL makes trk,
+hld and ben, and a noise source in series with the input adds kT/C noise, so
+one record gives SFDR, SNDR, supply current and the clock gap together.
 
 ## What it runs
 
@@ -16,14 +16,16 @@ record gives SFDR, SNDR, supply current and the clock gap together.
 | record | 64 samples with 31 cycles, a tone of 4.84375 MHz |
 | sample period | 100 ns, from a 160 MHz master clock |
 | sampling instants | trk falls 0.2 ns before each whole multiple of 100 ns |
+| hold phase | hld high for 37.5 ns, from 6.25 ns after the trk fall |
 | warm-up | 8 samples, so the record starts with the sample at 1 us |
 | read instant | 49 ns after each sample instant, late in the hold phase |
 | noise | `trnoise` in series with vin, a new value every 100 ns, rms set to `ktc_uv` |
-| transient | Gear integration, with the tolerances and maximum step set in the deck |
+| transient | Gear integration, reltol 1e-6, abstol 1e-8, chgtol 1e-12, maximum step 400 ps |
 
-The deck first measures the hold capacitance at vout with `.ac` at 1 MHz in
-reset, where the switch is off. It then integrates `.noise` of a resistor with
-that capacitance and sets the noise source to the result. The transient writes
+The transient settings are those of `benches/fft_bench.spice`. The deck
+first measures the hold capacitance at vout with `.ac` at 1 MHz in reset,
+where the switch is off. It then integrates `.noise` of a resistor with that
+capacitance and sets the noise source to the result. The transient writes
 `fft.raw` with v(vout), v(vin), v(trk), v(hld), v(ben) and i(vdd), and
 `fft_record.txt` with the record description. The post script
 `simtah.benches.fft` reads both.
@@ -43,6 +45,11 @@ that capacitance and sets the noise source to the result. The transient writes
 The spectral figures follow the conventions of "Measurement core", section
 "Spectral figures", with harmonics 2 to 9 folded and no window.
 
+`trnoise` draws new values in every run, so `sfdr_db`, `sndr_db` and `enob`
+change between runs of the same files. An earlier run of the command of
+run C below printed `sfdr_db` 86.8007, 2.1 dB above run C. The other figures
+repeat.
+
 ## Running it
 
 You run the bench at one corner on the schematic with
@@ -56,7 +63,7 @@ points. Each point has its own folder under
 `build/signoff/tah.sim.fft/spec/fft/`, named like `tt_temp_27`, with the deck,
 its log, both raw files and `post.log`. The next `signoff sim` replaces the
 whole folder, so copy a point you want to keep. Add `--at temp=125` to run one
-temperature.
+temperature, and `-j 2` to run at most two points at once.
 
 The full-length record of 256 samples with 127 cycles (4.9609375 MHz) runs
 with `-D fft_deck=fft_full`. The probe deck runs with `-D fft_deck=fft_probe`.
@@ -87,132 +94,177 @@ cannot find in the window.
 
 ## Cross-checks
 
-Each check below names the run and point that made its numbers. Both runs
-are on the schematic, with the deck's transient at reltol 1e-5 and a maximum
-step of 200 ps. The full-length deck, the ss corner and the extracted
-netlists were not run for them.
+Every check below uses the runs in this table. They ran on the schematic at
+commit da113c1, with no changes in `benches/` or `schematic/` of the work
+tree, and with the transient settings above. The `-j` option only limits how
+many points run at once. The full-length deck, the ff corner and the
+extracted netlists were not run for these checks.
+
+| Run | Command | Point used |
+|---|---|---|
+| A | `signoff sim signoff/tah.toml fft --corner tt --schematic -j 2` | `tt_temp_27` |
+| B | `signoff sim signoff/tah.toml fft --corner tt --at temp=27 --schematic -D fft_deck=fft_probe -j 1` | `tt_temp_27.0` |
+| C | `signoff sim signoff/tah.toml fft --corner ss --at temp=125 --schematic -D fft_deck=fft_probe -j 1` | `ss_temp_125.0` |
+
+| Point | `hold_pf` | `ktc_uv` | `sfdr_db` | `sndr_db` | `enob` | `idd_ua` | `clock_gap_ns` |
+|---|---|---|---|---|---|---|---|
+| A, tt and 27 C | 2.04241 | 45.0307 | 88.9398 | 82.2393 | 13.3687 | 10.8401 | 6.2500 |
+| B, tt and 27 C | 2.04241 | 45.0307 | 89.3387 | 83.1366 | 13.5177 | 10.8401 | 6.2500 |
+| C, ss and 125 C | 2.30309 | 48.8405 | 84.6632 | 81.1777 | 13.1923 | 10.4853 | 6.2500 |
 
 ### Spectrum by a direct sum
 
-This check uses point `tt_temp_27` of `signoff sim signoff/tah.toml fft
---corner tt --schematic`, run at commit dc0189b with the bench and schematic
-files not yet committed. The 64 held samples of that point, read with
-`held_samples` of the post script, are in `tests/cases/fft_tt_samples.txt`.
-Regenerate them from a run folder with `tests/cases/make_fft_samples.py`.
-The point printed `enob` 12.6543, `idd_ua` 9.6072 and `clock_gap_ns`
-6.2500. Its `hold_pf` and `ktc_uv` are in the kT/C table below, and its
-`sfdr_db` and `sndr_db` in the comparison here.
+The 64 held samples of run A, read with `held_samples` of the post script,
+are in `tests/cases/fft_tt_samples.txt`. You regenerate them from a copy of
+the run folder with
+
+```
+python tests/cases/make_fft_samples.py FOLDER --command "COMMAND"
+```
+
+which writes the command, the commit and the printed `sfdr_db` and `sndr_db`
+into the header.
 
 `tests/test_fft_dft.py` sums x[n] exp(-2j pi k n / N) over the record for
 every bin up to Nyquist, with no FFT, and holds SFDR and SNDR against
 `simtah.measure.spectrum.analyze` within 0.01 dB. On these samples the two
-agree to 1e-10 dB.
+agree to 2e-10 dB.
 
 | Bin | Content | Direct sum (dBc) |
 |---|---|---|
-| 31 | signal, 0.49684 V^2, amplitude 0.9968 V | 0 |
-| 2 | harmonic 2, the largest spur | -80.83 |
-| 29 | harmonic 3 | -87.71 |
-| 4 | harmonic 4 | -98.36 |
-| 27 | harmonic 5 | -96.80 |
-| 6 | harmonic 6 | -91.45 |
-| 25 | harmonic 7 | -93.04 |
-| 8 | harmonic 8 | -94.70 |
-| 23 | harmonic 9 | -95.03 |
-| 1 to 32 | every bin but DC and the signal, 7.99e-9 V^2 | -77.94 |
+| 31 | signal, 0.49693 V^2, amplitude 0.9969 V | 0 |
+| 2 | harmonic 2, the largest spur | -88.94 |
+| 29 | harmonic 3 | -93.36 |
+| 4 | harmonic 4 | -95.69 |
+| 27 | harmonic 5 | -106.20 |
+| 6 | harmonic 6 | -97.37 |
+| 25 | harmonic 7 | -103.45 |
+| 8 | harmonic 8 | -104.87 |
+| 23 | harmonic 9 | -98.31 |
+| 1 to 32 | every bin but DC and the signal, 2.97e-9 V^2 | -82.24 |
 
 | Figure | Printed by the bench | `analyze` of the saved samples | Direct sum |
 |---|---|---|---|
-| SFDR | 80.8281 dB | 80.8281 dB | 80.8281 dB |
-| SNDR | 77.9389 dB | 77.9389 dB | 77.9389 dB |
+| SFDR | 88.9398 dB | 88.9398 dB | 88.9398 dB |
+| SNDR | 82.2393 dB | 82.2393 dB | 82.2393 dB |
 
 ### Supply current by hand
 
-This compares the charge that one sample period draws from vdd with `idd_ua`
-of the same tt 27 C point, which is 960.7 fC a period. The hand figures
-take 3.0 fF/um2 of gate area, from the 11.6 nm oxide of the kit's
-`nfet_g5v0d10v5`, and 0.32 fF/um of width for the overlap at each of source
-and drain. The schematic gives no drain or source areas, so the simulation
-has no junction capacitance and neither has the estimate. The MIM caps take
-2 fF/um2, so the boost capacitor is 1352 fF.
+This compares the charge that one sample period draws from vdd with
+`idd_ua` of run A, which is 1084.0 fC a period.
+
+The hand figures take the gate oxide of the kit's models, 2.98 fF/um2 for
+`nfet_g5v0d10v5` (11.6 nm) and 2.94 fF/um2 for `pfet_g5v0d10v5` (11.75 nm),
+over the drawn width and the drawn length less twice the model's dlc of
+66 nm and 45 nm. Overlap is 0.32 fF/um of width for the NMOS and 0.20 fF/um
+for the PMOS at each of source and drain, cgso and cgsl together. The
+schematic gives no drain or source areas, so the simulation has no junction
+capacitance and neither has the estimate. A MIM cap takes 2.0 fF/um2 with
+0.15 um added to each side, so XCB is 1584.8 fF and XCX 34.4 fF.
 
 | Charge | How it is counted | Per period |
 |---|---|---|
-| logic nodes off, on, onb, ond, offd, nb | 88.5 fF of gates and drains, each node raised from 0 to 3.3 V once | 292 fC |
-| node x | 8.0 fF raised from vin to 3.3 V, 1.65 V on average | 13 fC |
-| gate network, recharged into the boost capacitor | 60.4 fF of switch, well-tie and bootstrap gates and drains, raised from 0 to vin + 3.16 V, 4.81 V at mid-range | 291 fC |
-| node xp, recharged into the boost capacitor | 4.7 fF raised with the top plate to 4.81 V | 23 fC |
-| precharge path during hld | 8.26 uA from the `.op` run below, through XPC, XPX, XPP and XPN for the 37.5 ns of hld | 310 fC |
-| sum | | 929 fC, 9.29 uA |
+| logic nodes | gates and drains on off (33.0 fF), on (17.3 fF), onb (10.3 fF), ond (6.4 fF), offd (11.5 fF) and nb (0.8 fF), each raised from 0 to 3.3 V once | 262 fC |
+| node x | 40.7 fF, 34.4 fF of it XCX, raised from vin to 3.3 V, 1.65 V on average, and 1.3 fF on xn raised from vin to about 2.4 V | 68 fC |
+| gate network, recharged into the boost capacitor | 28.5 fF of channel in XS1 to XS4, XBT, XBL and XXB raised by 3.16 V, and 24.7 fF of overlaps, the drains of XTG and XGP and node xp raised from 0 to vin + 3.16 V, 4.81 V at mid-range | 209 fC |
+| precharge path during hld | 8.08 uA from the `.op` run below, through XPC, XPX, XPP and XPN for the 37.5 ns of hld | 303 fC |
+| sum | | 842 fC, 8.42 uA |
 
-The 3.16 V across the boost capacitor is 3.3 V shared with the gate network,
-3.3 x 1352 / (1352 + 60.4). The gate network row is an upper bound, since the
-switch channel forms only once the gate passes vin and a threshold. Two short
-ngspice runs in `/tmp`, at tt and 27 C with the kit's models, gave what
-could not be worked out by hand.
+The 3.16 V across the boost capacitor in track is the 3.27 V that the
+`.op` run gives the top plate, shared with the 53.2 fF of the gate network,
+3.27 x 1584.8 / (1584.8 + 53.2). The bench's `idd_ua` is 1.29 times the hand
+sum, well within a factor of 2.
+
+Two ngspice runs in `/tmp` at tt and 27 C with the kit's models measured
+what the hand count cannot split.
 
 | Run in /tmp | Result |
 |---|---|
-| `.op` of XPC, XPX, XPP and XPN with the top plate at 3.3 V, the bottom plate at 0 V and hld high | the current of the precharge row |
-| transient of the gate and top-plate nets from their hold levels (0 and 3.3 V) to vin + 3.16 V in 20 ns, with every device on them and no boost capacitor, integrating both source currents | 225, 243 and 261 fC at vin of 0.65, 1.65 and 2.65 V |
+| `.op` of XPC, XPX, XPP, XPN and XTG with the bottom plate and the switch gate at 0 V, hld and x at 3.3 V and the top plate free | 8.08 uA from vdd, top plate at 3.2707 V |
+| run A's `run.sp` and `cells.spice` with a 0 V source between vdd and each group of devices below, integrating each source's current | the measured column below, 1084.0 fC in all, as the bench |
 
-With 243 fC in place of the gate network and xp rows, the sum is 858 fC, or
-8.58 uA. The bench's `idd_ua` is 1.03 times the hand sum and 1.12 times
-this one, well within a factor of 2. The same point's i(vdd) splits by phase
-as follows.
+| Devices on vdd | Node they charge | Counted | Measured |
+|---|---|---|---|
+| XLP1, XLP2 | off | 109.0 fC | 125.8 fC |
+| XLP3 | on | 57.2 fC | 61.5 fC |
+| XDP1 | onb | 33.9 fC | 38.8 fC |
+| XDP2 | ond | 21.2 fC | 48.6 fC |
+| XLP4 body, XLP5 | offd, nb | 40.5 fC | 54.1 fC |
+| XXV, gate of XXP | x, xn | 68.1 fC | 85.7 fC |
+| gate of XGP | | 0 | -0.2 fC |
+| XPC, gate of XPP | top plate, through the precharge path | 512.1 fC | 669.6 fC |
 
-| Phase of the period | From the run | Counted |
+The gate of XGP takes 53.1 fC at the trk fall and gives 53.3 fC back at the
+trk rise, as the switch gate couples into it. XDP2 draws 57.6 fC at the trk
+rise, more than twice the count for ond, while the weak XDN1 pulls onb down
+slowly and both devices of the second delay stage conduct.
+
+Run B saved the plates of the boost capacitor. Averaged over the 64 samples,
+the voltage across it reads as follows.
+
+| Instant | Across the boost capacitor | Charge |
 |---|---|---|
-| trk edges, from 0.5 ns before trk falls to hld rising, and from hld falling to the next trk fall | 304.3 fC | 305 fC of logic and x |
-| hld high | 656.4 fC | 553 fC, 243 fC of recharge and 310 fC of the precharge path |
+| 0.2 ns before trk rises | 3.2656 V | |
+| 20 ns after trk rises | 3.1080 V | 249.8 fC to the gate network |
+| 0.5 ns before trk falls | 3.1076 V | |
+| 6 ns after trk falls | 3.0386 V | 109.4 fC lost, not counted |
+| 0.2 ns before hld falls | 3.2680 V | 363.6 fC recharged from vdd |
 
-The current just before hld falls is 8.37 uA, which matches the precharge
-path. The estimate leaves out three charges, which could not be counted by
-hand. At the trk fall, XTG still joins the top plate to the gate while the
-gate is pulled to vss, so the top plate loses charge until XBD and XBO pull
-the bottom plate to vss. The tt point does not save the plates, but in the
-ff 125 C probe run below the voltage across the boost capacitor drops from
-3.05 V before each trk fall to 2.96 V 6 ns after it, on average over the 64
-falls. That is 126 fC, from 93 fC to 195 fC with the most at the top of the
-input range, the size of the 103 fC by which the hld row exceeds the count.
-The short-circuit current of the logic and the leakage are not counted
-either. The bottom-plate cap XCBB, the well cap XCW and the hold capacitor
-draw nothing from vdd, since they are charged from vin and emptied to vss.
-Nor do the gates on trk, hld and ben, which the bench's clock sources drive.
+The recharge and the 303 fC of the precharge path make 667 fC, which
+matches the 669.6 fC of XPC. The loss at the trk fall is a charge the hand
+count leaves out. XTG still joins the top plate to the gate while XGD pulls
+the gate to vss, and the top plate loses charge until XBD and XBO pull the
+bottom plate to vss. The loss grows with the input, from 77.2 fC at vin of
+0.65 V to 171.3 fC at 2.65 V. With the measured 249.8 fC and 109.4 fC in
+place of the gate network row, the sum is 992 fC, and the bench is 1.09
+times it. The remaining 92 fC, 67 fC in the logic, 18 fC in the x branch and
+7 fC in the precharge branch, were not split further. They include the
+short-circuit current of the logic, which the hand count leaves out.
+
+The bottom-plate cap XCBB, the well cap XCW and the hold capacitor draw
+nothing from vdd, since they are charged from vin and emptied to vss. Nor do
+the gates on trk, hld and ben, which the bench's clock sources drive.
+Leakage was not counted.
 
 ### Noise against kT/C
 
-| Run and point | `hold_pf` | T | sqrt(k T / C) | `ktc_uv` from `.noise` | Difference |
+| Point | `hold_pf` | T | sqrt(k T / C) | `ktc_uv` from `.noise` | Difference |
 |---|---|---|---|---|---|
-| `--corner tt --schematic`, `tt_temp_27` | 2.04241 | 300.15 K | 45.044 uV | 45.0307 uV | -0.03 % |
-| `--corner ff --at temp=125 --schematic -D fft_deck=fft_probe`, `ff_temp_125.0` | 1.79675 | 398.15 K | 55.311 uV | 55.2954 uV | -0.03 % |
+| A, tt and 27 C | 2.04241 | 300.15 K | 45.044 uV | 45.0307 uV | -0.03 % |
+| C, ss and 125 C | 2.30309 | 398.15 K | 48.855 uV | 48.8405 uV | -0.03 % |
 
-Both runs are `signoff sim signoff/tah.toml fft` with the options shown. The
-held samples of the tt point carry 44.0 uV rms outside the signal and
-harmonic bins, from an SNR of 84.10 dB, close to `ktc_uv`.
+The hold capacitor alone is 2035.2 fF at tt and 2296.4 fF at ss with cap
+high, where the kit's MIM takes 2.23 fF/um2 with 0.245 um added to each side.
+The switch adds the remaining 7.2 fF and 6.7 fF at vout.
+
+The 64 held samples of run A carry 41.9 uV rms in the 23 bins outside DC,
+the signal and the harmonics, an SNR of 84.52 dB. White noise of `ktc_uv`
+rms would put 45/64 of its power in those bins, 37.8 uV rms, and a record of
+64 samples estimates that to about 10 %.
 
 ### Turn-off edge
 
-This plot uses point `ff_temp_125.0` of `signoff sim signoff/tah.toml fft
---corner ff --at temp=125 --schematic -D fft_deck=fft_probe`, run at commit
-dc0189b with the bench and schematic files not yet committed. The probe
-deck ran and wrote `fft_probe.raw` with all eight vectors, and the point
-printed `sfdr_db` 77.9861, `sndr_db` 76.2085, `enob` 12.3669, `idd_ua`
-9.9782 and `clock_gap_ns` 6.2500. Of the 64 trk falls of the record, the
-one at 4799.8 ns has the highest input, vin of 2.6501 V, so the plot uses it.
+This plot uses point `ss_temp_125.0` of run C. The gate falls slowest at ss
+and 125 C of the nine points (SD-8 in `doc/design_review.rst`), and the
+least sfdr of a full run moves between points with the noise draw. The
+plot takes the trk fall at 6399.8 ns, where vin is 1.644 V and rises at
+30 mV/ns, the steepest of the record, so that the lower panel shows vout
+stop following vin.
 
 ```
-python -m simtah.benches.edge_plot build/signoff/tah.sim.fft/spec/fft/ff_temp_125.0/fft_probe.raw \
-    doc/fft_edge.png --edge 4799.8 --span 3
+python -m simtah.benches.edge_plot build/signoff/tah.sim.fft/spec/fft/ss_temp_125.0/fft_probe.raw \
+    doc/fft_edge.png --edge 6399.8 --span 3
 ```
 
 | Printed | Value |
 |---|---|
-| `trk_fall_ns` | 4799.8510 |
-| `gate_fall_ns` | 0.2729 |
-| `well_low_ns` | 1.1742 |
-| `gate_off_ns` | 0.4453 |
+| `trk_fall_ns` | 6399.8510 |
+| `gate_fall_ns` | 0.1614 |
+| `well_low_ns` | 1.5987 |
+| `gate_off_ns` | 0.2405 |
 
-The gate starts from 5.70 V and the well from 2.65 V.
+The gate falls within the 0.2 ns budget. The well leaves vin only after the
+gate has passed vin, and vout stops following vin as the gate passes
+vin + 1 V, then steps down by the charge of the channel, about 20 mV here.
 
-![Switch gate, p-well, vout, vin and trk at the trk fall at 4799.851 ns, ff and 125 C](fft_edge.png)
+![Switch gate, p-well, vout, vin and trk at the trk fall at 6399.851 ns, ss and 125 C](fft_edge.png)
