@@ -1,5 +1,6 @@
 """Fft bench post script tests."""
 
+import os
 import subprocess
 import sys
 
@@ -239,7 +240,8 @@ def test_main_prints_every_figure(monkeypatch, capsys, tmp_path):
 
 def test_main_without_signoff_dir_exits_1(tmp_path):
     # Run the script as signoff would, so the exit status itself is checked
-    environment = {"PATH": "/usr/bin:/bin", "SIGNOFF_VDD": str(VDD)}
+    environment = {name: value for name, value in os.environ.items() if name != "SIGNOFF_DIR"}
+    environment["SIGNOFF_VDD"] = str(VDD)
     result = subprocess.run([sys.executable, "-m", "simtah.benches.fft"], env=environment,
                             cwd=tmp_path, capture_output=True, text=True, timeout=60)
     assert result.returncode == 1

@@ -61,5 +61,5 @@ machine's own, and `.ci/run` stops at once if one is missing.
 | `benches/` | ngspice decks |
 | `simtah/benches/` | post scripts of the benches and the raw file reader |
 | `signoff/` | configuration, locked specification, pending list |
-| `tests/` | pytest tests of the generators, the measurements, the post scripts and the design review table; `tests/cases/` holds the records the project writes and `tests/faults/` the fault patches |
+| `tests/` | pytest tests of the generators, the measurements, the post scripts and the design review table, with the records the project writes in `tests/cases/` and the fault patches in `tests/faults/` |
 | `doc/` | layout, measurement and fft bench guides, the design review table `doc/design_review.rst`, time and capacitance budget |
