@@ -136,18 +136,27 @@ def clock_gap_ns(time, trk, hld, level):
     return float(gaps.min() * 1e9)
 
 
-def figures(folder, vdd):
-    """Return the figures of one run in folder as a list of (name, value)."""
+def read_run(folder, vectors=("time", "v(vout)")):
+    """Return the record, the waves and the held samples of one run in folder.
+
+    Raises ValueError when fft.raw lacks one of vectors.
+    """
     record = read_record(os.path.join(folder, "fft_record.txt"))
     waves = read_raw(os.path.join(folder, "fft.raw"))
-    for name in ("time", "v(vout)", "v(trk)", "v(hld)", "i(vdd)"):
+    for name in vectors:
         if name not in waves:
             raise ValueError(f"fft.raw has no vector '{name}'")
+    samples = held_samples(waves["time"], waves["v(vout)"], record["first_sample"],
+                           record["period"], record["read_offset"], record["samples"])
+    return record, waves, samples
+
+
+def figures(folder, vdd):
+    """Return the figures of one run in folder as a list of (name, value)."""
+    record, waves, samples = read_run(folder, ("time", "v(vout)", "v(trk)", "v(hld)", "i(vdd)"))
     time = waves["time"]
 
-    # Held samples and their spectrum
-    samples = held_samples(time, waves["v(vout)"], record["first_sample"], record["period"],
-                           record["read_offset"], record["samples"])
+    # Spectrum of the held samples
     result = spectrum.analyze(samples, record["cycles"])
 
     # Supply current over whole sample periods of the record

@@ -6,7 +6,6 @@ import subprocess
 import sys
 
 from simtah.benches import fft
-from simtah.benches.raw import read_raw
 
 FOLDER = pathlib.Path(__file__).resolve().parent
 ROOT = FOLDER.parents[1]
@@ -21,15 +20,8 @@ def held_samples(folder):
 
     The samples are read as the post script reads them.
     """
-    record_path = folder / "fft_record.txt"
-    record = fft.read_record(record_path)
-    waves = read_raw(folder / "fft.raw")
-    for name in ("time", "v(vout)"):
-        if name not in waves:
-            raise ValueError(f"{folder / 'fft.raw'} has no vector '{name}'")
-    samples = fft.held_samples(waves["time"], waves["v(vout)"], record["first_sample"],
-                               record["period"], record["read_offset"], record["samples"])
-    return record_path.read_text().strip(), samples
+    _, _, samples = fft.read_run(folder)
+    return (folder / "fft_record.txt").read_text().strip(), samples
 
 
 def printed_figures(folder):
