@@ -6,7 +6,7 @@ import time
 import numpy as np
 import pytest
 
-from simtah.benches.raw import read_raw
+from simtah.benches.raw import check_time, read_raw
 
 # Variable type of each vector kind, as ngspice names it
 KINDS = {"time": "time", "v": "voltage", "i": "current"}
@@ -128,3 +128,31 @@ def test_empty_file_fails(tmp_path):
     path.write_bytes(b"")
     with pytest.raises(ValueError, match="no binary data block"):
         read_raw(path)
+
+
+@pytest.mark.parametrize("instants, message", [
+    ([0.0, 2e-7, 1e-7, 3e-7, 4e-7], "from point 1 .* to point 2"),
+    ([0.0, 1e-7, 1e-7, 3e-7, 4e-7], "from point 1 .* to point 2"),
+    ([4e-7, 3e-7, 2e-7, 1e-7, 0.0], "from point 0 .* to point 1"),
+], ids=["step back", "repeated point", "reversed"])
+def test_time_that_does_not_increase_fails(tmp_path, instants, message):
+    print(f"time axis {instants}")
+    waves = ramp_waves()
+    waves["time"] = np.array(instants)
+    path = write_raw(tmp_path / "bad.raw", waves)
+    with pytest.raises(ValueError, match="time does not increase " + message):
+        read_raw(path)
+
+
+@pytest.mark.parametrize("instants", [[0.0], [[0.0, 1.0], [2.0, 3.0]]],
+                         ids=["one point", "two rows"])
+def test_time_axis_of_wrong_shape_fails(instants):
+    print(f"time axis {instants}")
+    with pytest.raises(ValueError, match="at least 2 points"):
+        check_time(instants)
+
+
+def test_rising_time_axis_passes():
+    print("time axis rising by one femtosecond")
+    check_time([0.0, 1e-15, 2e-15])
+

@@ -88,3 +88,10 @@ def test_primes_below_a_small_limit():
     print("primes below 30, and none below 2")
     assert coherent.primes_below(30).tolist() == [2, 3, 5, 7, 11, 13, 17, 19, 23, 29]
     assert coherent.primes_below(2).size == 0
+
+
+def test_two_is_the_least_prime():
+    print("2 is a prime, and 8 Hz at 9 samples/s gives 2 cycles at most under a 2 Hz target")
+    assert coherent.is_prime(2) and coherent.is_prime(3)
+    assert not coherent.is_prime(1) and not coherent.is_prime(4)
+    assert coherent.prime_cycles(8.0, 9, 2.0) == 2

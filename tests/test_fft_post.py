@@ -56,8 +56,12 @@ def phases(gap_before_hld, gap_before_trk, cycles=4, first_rise=20e-9, trk_high=
     return grid, trk, hld
 
 
-def write_run(folder, drop=None):
-    """Write fft_record.txt and fft.raw of a fake run to folder, leaving out vector drop."""
+def write_run(folder, drop=None, swap=None):
+    """Write fft_record.txt and fft.raw of a fake run to folder.
+
+    drop names a vector to leave out, and swap a point whose time is
+    exchanged with the next one's.
+    """
     (folder / "fft_record.txt").write_text(RECORD + "\n")
 
     # Compute the read instants as the post script does
@@ -79,6 +83,8 @@ def write_run(folder, drop=None):
              "i(vdd)": np.full(time.size, SUPPLY_AMPERES)}
     if drop:
         del waves[drop]
+    if swap is not None:
+        waves["time"][[swap, swap + 1]] = waves["time"][[swap + 1, swap]]
     write_raw(folder / "fft.raw", waves)
     return folder
 
@@ -212,6 +218,33 @@ def test_pulse_inside_the_other_phase_reads_minus_its_width():
     trk = np.array([0, 0, VDD, VDD, VDD, VDD, VDD, VDD, 0, 0])
     hld = np.array([0, 0, 0, 0, VDD, VDD, 0, 0, 0, 0])
     assert fft.clock_gap_ns(time, trk, hld, LEVEL) == pytest.approx(-10.0, abs=1e-6)
+
+
+# Time axes that do not increase
+
+def test_phase_gaps_rejects_a_time_axis_that_steps_back():
+    print("phase gaps on the time axis 5.5, 4.5, 1.5, 2.5, 9")
+    time = np.array([5.5, 4.5, 1.5, 2.5, 9.0])
+    phase = np.array([0.0, 1.0, 1.0, 1.0, 1.0])
+    other = np.array([1.0, 0.0, 1.0, 0.0, 0.0])
+    with pytest.raises(ValueError, match="time does not increase from point 0"):
+        fft.phase_gaps(time, phase, other, 0.5)
+
+
+def test_held_samples_and_current_reject_a_repeated_instant():
+    print("held samples and supply current on a time axis with one instant twice")
+    time = np.array([0.0, 1e-9, 1e-9, 3e-9])
+    with pytest.raises(ValueError, match="time does not increase from point 1"):
+        fft.held_samples(time, np.zeros(4), 0.0, 1e-9, 0.0, 3)
+    with pytest.raises(ValueError, match="time does not increase from point 1"):
+        fft.supply_current_ua(time, np.zeros(4), 0.0, 3e-9)
+
+
+def test_main_with_time_stepping_back_exits_1(monkeypatch, capsys, tmp_path):
+    # Swap points 10 and 11; capsys takes the test's own prints, so none here
+    code, out, err = run_main(monkeypatch, capsys, write_run(tmp_path, swap=10))
+    assert code == 1 and out == ""
+    assert "fft.raw: time does not increase from point 10" in err
 
 
 # Figures of a whole run

@@ -66,6 +66,27 @@ def test_axis_follows_the_codes():
     assert dnl_at(result, -12) == pytest.approx(-0.7, abs=0.05)
 
 
+def six_codes():
+    """Return 4096 codes 0 to 5 of a tone of 1021 cycles that clips at both ends."""
+    phase = 2 * np.pi * 1021 * np.arange(4096) / 4096
+    return np.clip(np.floor(3 + 3.2 * np.sin(phase)), 0, 5).astype(np.int64)
+
+
+def test_six_codes_keep_two_after_trimming_two():
+    print("six codes with trim 2 keep codes 2 and 3, the least that can be judged")
+    result = histogram.sine_histogram(six_codes(), trim=2)
+    assert result.codes.tolist() == [2, 3]
+    assert result.dnl == pytest.approx([0.0, 0.0], abs=0.01)
+
+
+def test_axis_spans_the_codes_seen_once_each():
+    print("six codes give an axis of six codes for six counts")
+    result = histogram.sine_histogram(six_codes(), trim=2)
+    assert result.axis.tolist() == [0, 1, 2, 3, 4, 5]
+    assert result.counts.size == result.axis.size
+    assert result.counts.sum() == 4096
+
+
 def test_threshold_meeting_the_next_gives_a_missing_code():
     print("20th threshold raised by 1 LSB onto the 21st: code 20 is empty")
     result = code_test(20, 1.0)

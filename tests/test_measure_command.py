@@ -9,7 +9,7 @@ import pytest
 
 from cases import make_cases
 from simtah.measure import __main__ as command
-from simtah.measure import quantizer
+from simtah.measure import histogram, quantizer, spectrum
 
 CASES = pathlib.Path(__file__).resolve().parent / "cases"
 PNG_SIGNATURE = b"\x89PNG\r\n\x1a\n"
@@ -42,6 +42,7 @@ def test_spectrum_of_the_prime_tone(capsys):
     values = figures(out)
     assert float(values["sndr_db"]) == pytest.approx(49.9, abs=0.15)
     assert values["ideal_sndr_db"] == "49.92"
+    assert (values["spur_bin"], values["worst_harmonic"]) == ("1001", "9")
     assert "flag:" not in out
 
 
@@ -55,6 +56,7 @@ def test_spectrum_record_check_and_its_override(capsys, tmp_path):
     code, out, _ = run(capsys, "spectrum", str(path), "--cycles", "512", "--bits", "8",
                        "--no-record-check")
     assert code == 0 and "flag: SNDR inf dB beats the ideal 49.92 dB" in out
+    assert "spur_bin" not in out and "worst_harmonic" not in out
 
 
 def test_histogram_of_the_code_test(capsys):
@@ -66,16 +68,83 @@ def test_histogram_of_the_code_test(capsys):
     assert "19 +0.702 " in out
 
 
-@pytest.mark.parametrize("kind, extra", [
-    ("spectrum", ["--cycles", "331"]), ("histogram", []),
+def png_size(path):
+    """Return the width and height in pixels of a PNG file, from its header."""
+    content = path.read_bytes()
+    assert content[:8] == PNG_SIGNATURE and content[12:16] == b"IHDR"
+    return int.from_bytes(content[16:20], "big"), int.from_bytes(content[20:24], "big")
+
+
+@pytest.mark.parametrize("kind, extra, size", [
+    ("spectrum", ["--cycles", "331"], (800, 450)), ("histogram", [], (800, 550)),
 ])
-def test_plot_writes_a_png(capsys, tmp_path, kind, extra):
-    print(f"{kind} plot")
+def test_plot_writes_a_png_of_its_size(capsys, tmp_path, kind, extra, size):
+    print(f"{kind} plot of {size[0]} by {size[1]} pixels")
     source = "tone_331_8bit.txt" if kind == "spectrum" else "code_test_6bit.txt"
     out = tmp_path / f"{kind}.png"
     code, text, _ = run(capsys, kind, str(CASES / source), *extra, "--plot", str(out))
     assert code == 0 and f"wrote {out}" in text
-    assert out.read_bytes()[:8] == PNG_SIGNATURE
+    assert png_size(out) == size
+
+
+def prime_tone_spectrum():
+    """Return the Spectrum of the prime-331 case and its figure."""
+    result = spectrum.analyze(command.read_values(CASES / "tone_331_8bit.txt"), 331)
+    return result, command.spectrum_figure(result)
+
+
+def test_spectrum_plot_limits_and_data():
+    print("spectrum plot: levels in dBc from -110 to 10, empty bins at the floor")
+    result, figure = prime_tone_spectrum()
+    axes = figure.axes[0]
+    assert axes.get_ylim() == (-110, 10)
+
+    # Rebuild the drawn levels from the bin powers
+    with np.errstate(divide="ignore"):
+        level = 10 * np.log10(result.power / result.power[331])
+    level = np.maximum(level, -110)
+    level[0] = np.nan
+    x, y = axes.lines[0].get_data()
+    assert np.array_equal(x, np.arange(1025))
+    assert np.allclose(y, level, equal_nan=True)
+    assert y[331] == 0
+    close_figure(figure)
+
+
+def test_spectrum_plot_marks_each_harmonic_and_the_spur():
+    print("spectrum plot: orders 2 to 9 at their folded bins, the spur at bin 1001")
+    result, figure = prime_tone_spectrum()
+    axes = figure.axes[0]
+    marks = {text.get_text(): text.xy for text in axes.texts}
+    assert list(marks) == ["2", "3", "4", "5", "6", "7", "8", "9"]
+    bins = {order: xy[0] for order, xy in marks.items()}
+    assert bins == {"2": 662, "3": 993, "4": 724, "5": 393, "6": 62, "7": 269, "8": 600,
+                    "9": 931}
+    assert marks["3"][1] == pytest.approx(10 * np.log10(result.power[993] / result.power[331]))
+    spur_x, spur_y = axes.lines[1].get_data()
+    assert list(spur_x) == [1001] and spur_y[0] == pytest.approx(-67.714, abs=0.001)
+    assert axes.get_legend().get_texts()[0].get_text() == "largest spur, SFDR 67.71 dB"
+    assert axes.get_title() == "2048 samples, 331 cycles, SNDR 49.82 dB"
+    close_figure(figure)
+
+
+def test_histogram_plot_data():
+    print("histogram plot: DNL steps over the threshold line, INL below")
+    result = histogram.sine_histogram(command.read_values(CASES / "code_test_6bit.txt"))
+    figure = command.histogram_figure(result)
+    top, bottom = figure.axes
+    x, y = top.lines[0].get_data()
+    assert np.array_equal(x, np.arange(2, 62)) and np.array_equal(y, result.dnl)
+    assert list(top.lines[1].get_ydata()) == [-0.9, -0.9]
+    x, y = bottom.lines[0].get_data()
+    assert np.array_equal(x, np.arange(2, 62)) and np.array_equal(y, result.inl)
+    assert (top.get_ylabel(), bottom.get_ylabel()) == ("DNL (LSB)", "INL (LSB)")
+    close_figure(figure)
+
+
+def close_figure(figure):
+    """Close a figure made by a test."""
+    command.import_pyplot().close(figure)
 
 
 @pytest.mark.parametrize("content, message", [

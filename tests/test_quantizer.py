@@ -18,6 +18,11 @@ def test_ideal_full_scale_sine_reaches_both_end_codes():
     assert codes.min() == 0 and codes.max() == 255
 
 
+def test_ideal_takes_a_single_sample():
+    print("one sample, 1 bit: 0.5 lies in the upper half of [-1, 1]")
+    assert quantizer.ideal([0.5], 1).tolist() == [1]
+
+
 @pytest.mark.parametrize("bits, low, high", [
     (0, -1, 1), (25, -1, 1), (8, 1, 1), (8, 1, -1), (8, -np.inf, 1), (8, -1, np.nan),
     (8, None, 1), (8, -1, "1"), (8, -1, 10**400),

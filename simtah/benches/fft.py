@@ -9,7 +9,7 @@ import sys
 
 import numpy as np
 
-from simtah.benches.raw import read_raw
+from simtah.benches.raw import check_time, read_raw
 from simtah.measure import spectrum
 
 # Record description written by the deck
@@ -52,8 +52,10 @@ def read_record(path):
 def held_samples(time, vout, first, period, offset, count):
     """Return vout read at first + k * period + offset for k below count.
 
-    Raises ValueError when a read time lies outside the simulated time.
+    Raises ValueError when time does not increase or a read time lies
+    outside the simulated time.
     """
+    check_time(time)
     reads = first + np.arange(count) * period + offset
     if reads[0] < time[0] or reads[-1] > time[-1]:
         raise ValueError(f"read times {reads[0]:.4g} to {reads[-1]:.4g} s lie outside the "
@@ -67,6 +69,7 @@ def supply_current_ua(time, current, start, stop):
     current is the branch current of the supply source, which ngspice gives as
     negative while the source delivers current, so the sign is turned.
     """
+    check_time(time)
     if not time[0] <= start < stop <= time[-1]:
         raise ValueError(f"averaging window {start:.4g} to {stop:.4g} s lies outside the simulated time")
     inside = (time > start) & (time < stop)
@@ -76,7 +79,11 @@ def supply_current_ua(time, current, start, stop):
 
 
 def crossings(time, values, level):
-    """Return the rising and falling times at which values cross level."""
+    """Return the rising and falling times at which values cross level.
+
+    Raises ValueError when time does not increase.
+    """
+    check_time(time)
     above = values > level
     rising, falling = [], []
     for index in np.nonzero(above[1:] != above[:-1])[0]:

@@ -6,8 +6,9 @@ import numpy as np
 def read_raw(path):
     """Return {name: array} of the first real plot of an ngspice binary raw file.
 
-    Raises ValueError on a missing header line, a complex or padded plot, or a
-    data block whose length does not match the header.
+    Raises ValueError on a missing header line, a complex or padded plot, a
+    data block whose length does not match the header, or a time vector that
+    does not increase.
     """
     with open(path, "rb") as handle:
         content = handle.read()
@@ -49,4 +50,24 @@ def read_raw(path):
     data = np.frombuffer(block, dtype="<f8").reshape(points, count)
     if not np.all(np.isfinite(data)):
         raise ValueError(f"{path}: data block holds non-finite values")
-    return {name: data[:, index].copy() for index, name in enumerate(names)}
+    waves = {name: data[:, index].copy() for index, name in enumerate(names)}
+    if "time" in waves:
+        check_time(waves["time"], path)
+    return waves
+
+
+def check_time(time, source="time axis"):
+    """Raise ValueError unless time rises strictly from point to point.
+
+    ngspice writes every transient point later than the one before, so a
+    step that does not rise marks a garbled file, on which crossings and
+    interpolation give meaningless figures.
+    """
+    time = np.asarray(time, dtype=float)
+    if time.ndim != 1 or time.size < 2:
+        raise ValueError(f"{source}: time must be a row of at least 2 points")
+    stalls = np.flatnonzero(np.diff(time) <= 0)
+    if stalls.size:
+        index = int(stalls[0])
+        raise ValueError(f"{source}: time does not increase from point {index} "
+                         f"({time[index]:.6g} s) to point {index + 1} ({time[index + 1]:.6g} s)")

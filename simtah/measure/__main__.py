@@ -12,6 +12,11 @@ from simtah.measure import histogram, spectrum
 # Lowest level drawn in a spectrum plot
 PLOT_FLOOR_DBC = -300
 
+# Plot sizes in inches and resolution, 800 by 450 and 800 by 550 pixels
+SPECTRUM_INCHES = (8, 4.5)
+HISTOGRAM_INCHES = (8, 5.5)
+PLOT_DPI = 100
+
 # One decimal number, with an optional sign, fraction and exponent
 NUMBER = re.compile(r"[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?")
 
@@ -52,8 +57,8 @@ def format_db(value):
     return f"{value:.2f}"
 
 
-def plot_spectrum(result, out):
-    """Write the spectrum in dBc with the harmonics and the largest spur marked."""
+def spectrum_figure(result):
+    """Return a figure of the spectrum in dBc with the harmonics and the largest spur marked."""
     pyplot = import_pyplot()
     power = result.power.copy()
     power[0] = np.nan
@@ -66,7 +71,7 @@ def plot_spectrum(result, out):
     level = np.where(np.isnan(level), np.nan, np.maximum(level, bottom))
 
     # Spectrum with harmonic orders and the largest spur
-    figure, axes = pyplot.subplots(figsize=(8, 4.5))
+    figure, axes = pyplot.subplots(figsize=SPECTRUM_INCHES, dpi=PLOT_DPI)
     axes.plot(np.arange(level.size), level, linewidth=0.8, color="tab:blue")
     for order, index in result.harmonic_bins.items():
         axes.annotate(str(order), (index, level[index]), textcoords="offset points",
@@ -82,14 +87,14 @@ def plot_spectrum(result, out):
                    f"SNDR {format_db(result.sndr_db)} dB")
     axes.grid(True, alpha=0.3)
     figure.tight_layout()
-    figure.savefig(out, dpi=100)
-    pyplot.close(figure)
+    return figure
 
 
-def plot_histogram(result, out):
-    """Write DNL and INL against the code axis."""
+def histogram_figure(result):
+    """Return a figure of DNL and INL against the code axis."""
     pyplot = import_pyplot()
-    figure, (top, bottom) = pyplot.subplots(2, 1, sharex=True, figsize=(8, 5.5))
+    figure, (top, bottom) = pyplot.subplots(2, 1, sharex=True, figsize=HISTOGRAM_INCHES,
+                                            dpi=PLOT_DPI)
     top.step(result.codes, result.dnl, where="mid", color="tab:blue")
     top.axhline(histogram.MISSING_DNL, color="tab:red", linewidth=0.8,
                 label="missing-code threshold")
@@ -101,7 +106,13 @@ def plot_histogram(result, out):
     for axes in (top, bottom):
         axes.grid(True, alpha=0.3)
     figure.tight_layout()
-    figure.savefig(out, dpi=100)
+    return figure
+
+
+def save_figure(figure, out):
+    """Write a figure as a PNG of its own size and close it."""
+    pyplot = import_pyplot()
+    figure.savefig(out, dpi=PLOT_DPI)
     pyplot.close(figure)
 
 
@@ -137,7 +148,7 @@ def run_spectrum(arguments):
     for flag in result.flags:
         print(f"flag: {flag}")
     if arguments.plot:
-        plot_spectrum(result, arguments.plot)
+        save_figure(spectrum_figure(result), arguments.plot)
         print(f"wrote {arguments.plot}")
 
 
@@ -159,7 +170,7 @@ def run_histogram(arguments):
     for code, dnl, inl in zip(result.codes, result.dnl, result.inl):
         print(f"{code} {dnl:+.3f} {inl:+.3f}")
     if arguments.plot:
-        plot_histogram(result, arguments.plot)
+        save_figure(histogram_figure(result), arguments.plot)
         print(f"wrote {arguments.plot}")
 
 

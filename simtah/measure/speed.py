@@ -1,5 +1,6 @@
 """Measurement speed benchmark."""
 
+import functools
 import os
 import statistics
 import sys
@@ -19,6 +20,10 @@ SLOW_CYCLES = 11
 # Timed calls of each function, after one untimed call
 REPEATS = 5
 
+# Settings under which adctoolbox.analyze_spectrum follows simtah.measure.spectrum
+REFERENCE_SETTINGS = {"win_type": "boxcar", "side_bin": 0, "max_harmonic": 9, "nf_method": 3,
+                      "create_plot": False, "show_label": False}
+
 
 def time_calls(function, *arguments):
     """Return the median and least time of REPEATS calls, after one untimed call."""
@@ -31,8 +36,44 @@ def time_calls(function, *arguments):
     return statistics.median(times), min(times)
 
 
+def import_reference():
+    """Return the adctoolbox module, or None when it is not installed."""
+    try:
+        import adctoolbox
+    except ImportError:
+        return None
+    return adctoolbox
+
+
+def time_reference(record, spectrum_median):
+    """Time adctoolbox.analyze_spectrum on record and return the exit code.
+
+    The ratio printed is its median over spectrum_median, that of
+    spectrum.analyze on the same record. A missing adctoolbox returns 1, since
+    a comparison that cannot run must not pass silently.
+    """
+    # Fail without adctoolbox
+    adctoolbox = import_reference()
+    if adctoolbox is None:
+        print("adctoolbox is not installed, so the reference spectrum is not timed; "
+              "install simtah[test]")
+        return 1
+
+    # Time with the settings of simtah.measure
+    reference = functools.partial(adctoolbox.analyze_spectrum, **REFERENCE_SETTINGS)
+    median, least = time_calls(reference, record)
+    print(f"adctoolbox spectrum of {record.size} samples: median {median:.3f} s, "
+          f"least {least:.3f} s")
+    print(f"adctoolbox over simtah spectrum, ratio of medians: {median / spectrum_median:.1f}")
+    return 0
+
+
 def main():
-    """Time the spectrum of 2**20 samples and the histogram of 10**7 codes of two tones."""
+    """Time the spectrum of 2**20 samples and the histogram of 10**7 codes of two tones.
+
+    The spectrum record is timed once more through adctoolbox.analyze_spectrum
+    as the reference, and main returns 1 when adctoolbox is not installed.
+    """
     usable = len(os.sched_getaffinity(0))
     print(f"cores: {usable} usable of {os.cpu_count()}, numpy {np.__version__}, "
           f"{REPEATS} timed calls each")
@@ -40,9 +81,10 @@ def main():
     # Spectrum of a 16-bit prime tone
     cycles = coherent.prime_cycles(1.0, SPECTRUM_SAMPLES, 0.45)
     phase = 2 * np.pi * cycles * np.arange(SPECTRUM_SAMPLES) / SPECTRUM_SAMPLES
-    record = quantizer.ideal(np.sin(phase + 0.3), 16).astype(float)
-    median, least = time_calls(spectrum.analyze, record, cycles)
-    print(f"spectrum of {SPECTRUM_SAMPLES} samples: median {median:.3f} s, least {least:.3f} s")
+    spectrum_record = quantizer.ideal(np.sin(phase + 0.3), 16).astype(float)
+    spectrum_median, least = time_calls(spectrum.analyze, spectrum_record, cycles)
+    print(f"spectrum of {SPECTRUM_SAMPLES} samples: median {spectrum_median:.3f} s, "
+          f"least {least:.3f} s")
 
     # Histogram of a 12-bit prime tone that clips slightly
     cycles = coherent.prime_cycles(1.0, HISTOGRAM_CODES, 0.1)
@@ -57,7 +99,9 @@ def main():
     median, least = time_calls(histogram.sine_histogram, codes)
     print(f"histogram of {HISTOGRAM_CODES} codes of a slow tone from its peak: "
           f"median {median:.3f} s, least {least:.3f} s")
-    return 0
+
+    # Time the reference on the spectrum record
+    return time_reference(spectrum_record, spectrum_median)
 
 
 if __name__ == "__main__":

@@ -43,6 +43,7 @@ specification not built yet. No release is cut while that list holds a row.
 | Python 3.11 or newer, `make` | the build |
 | numpy, and matplotlib for plots | the measurements, from PyPI |
 | pytest and docutils | the tests, and the reStructuredText check of the design review table, from PyPI |
+| adctoolbox 0.9.1, with its scipy | the independent reference that the spectral figures are compared with, from PyPI |
 | the SKY130 kit in `$PDK_ROOT` (`sky130A`) | layers, rules and models |
 
 `.ci/run` installs the Debian and PyPI packages the project uses and creates

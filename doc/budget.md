@@ -29,22 +29,30 @@ in that clone under the same `taskset`, after the whole run.
 
 `python -m simtah.measure.speed` times each measurement five times after one
 untimed call, on the records below. It ran under `taskset -c 0,1` on the
-8-core machine above, with numpy 2.4.6, so two cores were usable.
+8-core machine above, so two cores were usable, with numpy 2.4.6 and
+adctoolbox 0.9.1. All four rows come from one run of the benchmark at the
+commit that adds the adctoolbox timing, and replace the figures of an earlier
+run.
 
 | Measurement | Record | Median |
 |---|---|---|
-| `spectrum.analyze` | 2^20 samples of a 16-bit prime tone | 0.041 s |
-| `histogram.sine_histogram` | 10^7 codes of a 12-bit prime tone | 0.323 s |
-| `histogram.sine_histogram` | 10^7 codes of a 12-bit tone of 11 cycles from its clipped peak | 0.310 s |
+| `spectrum.analyze` | 2^20 samples of a 16-bit prime tone | 0.043 s |
+| `histogram.sine_histogram` | 10^7 codes of a 12-bit prime tone | 0.209 s |
+| `histogram.sine_histogram` | 10^7 codes of a 12-bit tone of 11 cycles from its clipped peak | 0.217 s |
+| `adctoolbox.analyze_spectrum`, boxcar window, one signal bin, harmonics 2 to 9 | the same 2^20 samples as `spectrum.analyze` | 0.072 s |
 
-Both are vectorised numpy. The only Python loop in the histogram runs over
-trial repeat periods, one for each code of the span. Each trial compares 256
-probed samples first and the whole record only when they match. The search
-alone took a median of 0.13 s of each histogram above, timed the same way
-over all 4096 trial periods. An earlier form of the search compared growing
-stretches from the start of the record and took 3.6 s on the slow tone, run
-once on all 8 cores, because its codes stay at the peak for thousands of
-samples.
+The adctoolbox call takes 1.7 times as long as `spectrum.analyze` on the same
+record, the ratio of the two medians. The benchmark exits with 1 when
+adctoolbox is not installed.
+
+Both simtah measurements are vectorised numpy. The only Python loop in the
+histogram runs over trial repeat periods, one for each code of the span.
+Each trial compares 256 probed samples first and the whole record only when
+they match. The search alone took a median of 0.13 s of each histogram in an
+earlier run, timed the same way over all 4096 trial periods. An earlier form
+of the search compared growing stretches from the start of the record and
+took 3.6 s on the slow tone, run once on all 8 cores, because its codes stay
+at the peak for thousands of samples.
 
 ## Benches
 
