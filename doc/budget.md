@@ -8,40 +8,40 @@ whenever a bench or a layout changes.
 
 You can compare each step with the budget that the architecture gives it for
 a 2-core machine. The figures come from `.ci/run` on a clean clone of commit
-da113c1, "Add the clock model, the schematic-level bootstrapped
-track-and-hold with a switched-body switch, and the fft bench", with an empty
+2b5c985, "Kill the survivors of the measurement mutant draw, reject time axes
+that do not rise, and compare the spectrum with ADCToolbox", with an empty
 HOME, run under `taskset -c 0,1` on an 8-core machine, so that two cores were
 used. The build, pytest and signoff lines are single runs of each step alone
 in that clone under the same `taskset`, after the whole run.
 
 | Step | Measured on 2 cores | Budget on 2 cores |
 |---|---|---|
-| apt packages and tool check | 2 s | 5 min for installs and venv |
-| venv and pip packages, matplotlib and docutils included | 17 s | (in the line above) |
+| apt packages and tool check | 4 s | 5 min for installs and venv |
+| venv and pip packages, matplotlib, docutils and adctoolbox with scipy included | 23 s | (in the line above) |
 | build from source, `make layouts` | 0.3 s | 3 min |
-| build from source, `make clock` from an empty `build/clock` | 8.7 s | (in the line above) |
-| pytest, 255 tests and 2 listed misses | 4.1 s | 4 min |
+| build from source, `make clock` from an empty `build/clock` | 8.5 s | (in the line above) |
+| pytest, 279 tests and 2 listed misses | 7.1 s | 4 min |
 | Icarus clock bench, `make clock-test` | 0.4 s | (in the line above) |
-| `signoff run signoff/tah.toml` whole, 9 fft runs | 76 s | 30 min |
-| whole `.ci/run` | 110 s | 60 min |
+| `signoff run signoff/tah.toml` whole, 9 fft runs | 65 s | 30 min |
+| whole `.ci/run` | 106 s | 60 min |
 
 ## Measurement speed
 
 `python -m simtah.measure.speed` times each measurement five times after one
 untimed call, on the records below. It ran under `taskset -c 0,1` on the
 8-core machine above, so two cores were usable, with numpy 2.4.6 and
-adctoolbox 0.9.1. All four rows come from one run of the benchmark at the
-commit that adds the adctoolbox timing, and replace the figures of an earlier
-run.
+adctoolbox 0.9.1. All four rows come from one run of the benchmark in the
+clean clone of commit 2b5c985 above, after its CI run, and replace the
+figures of an earlier run.
 
 | Measurement | Record | Median |
 |---|---|---|
-| `spectrum.analyze` | 2^20 samples of a 16-bit prime tone | 0.043 s |
-| `histogram.sine_histogram` | 10^7 codes of a 12-bit prime tone | 0.209 s |
-| `histogram.sine_histogram` | 10^7 codes of a 12-bit tone of 11 cycles from its clipped peak | 0.217 s |
-| `adctoolbox.analyze_spectrum`, boxcar window, one signal bin, harmonics 2 to 9 | the same 2^20 samples as `spectrum.analyze` | 0.072 s |
+| `spectrum.analyze` | 2^20 samples of a 16-bit prime tone | 0.034 s |
+| `histogram.sine_histogram` | 10^7 codes of a 12-bit prime tone | 0.229 s |
+| `histogram.sine_histogram` | 10^7 codes of a 12-bit tone of 11 cycles from its clipped peak | 0.219 s |
+| `adctoolbox.analyze_spectrum`, boxcar window, one signal bin, harmonics 2 to 9 | the same 2^20 samples as `spectrum.analyze` | 0.068 s |
 
-The adctoolbox call takes 1.7 times as long as `spectrum.analyze` on the same
+The adctoolbox call takes 2.0 times as long as `spectrum.analyze` on the same
 record, the ratio of the two medians. The benchmark exits with 1 when
 adctoolbox is not installed.
 
