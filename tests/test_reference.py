@@ -9,11 +9,9 @@ from adctoolbox.spectrum import compute_spectrum
 
 from simtah.measure import spectrum
 from simtah.measure.__main__ import read_values
+from simtah.measure.speed import REFERENCE_SETTINGS as SETTINGS
 
 CASES = pathlib.Path(__file__).resolve().parent / "cases"
-
-# Settings under which adctoolbox follows simtah.measure.spectrum
-SETTINGS = {"win_type": "boxcar", "side_bin": 0, "max_harmonic": 9, "nf_method": 3}
 
 # Largest difference allowed between the two, in dB
 TOLERANCE_DB = 0.1

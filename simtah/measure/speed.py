@@ -21,8 +21,7 @@ SLOW_CYCLES = 11
 REPEATS = 5
 
 # Settings under which adctoolbox.analyze_spectrum follows simtah.measure.spectrum
-REFERENCE_SETTINGS = {"win_type": "boxcar", "side_bin": 0, "max_harmonic": 9, "nf_method": 3,
-                      "create_plot": False, "show_label": False}
+REFERENCE_SETTINGS = {"win_type": "boxcar", "side_bin": 0, "max_harmonic": 9, "nf_method": 3}
 
 
 def time_calls(function, *arguments):
@@ -36,15 +35,6 @@ def time_calls(function, *arguments):
     return statistics.median(times), min(times)
 
 
-def import_reference():
-    """Return the adctoolbox module, or None when it is not installed."""
-    try:
-        import adctoolbox
-    except ImportError:
-        return None
-    return adctoolbox
-
-
 def time_reference(record, spectrum_median):
     """Time adctoolbox.analyze_spectrum on record and return the exit code.
 
@@ -53,14 +43,16 @@ def time_reference(record, spectrum_median):
     a comparison that cannot run must not pass silently.
     """
     # Fail without adctoolbox
-    adctoolbox = import_reference()
-    if adctoolbox is None:
+    try:
+        import adctoolbox
+    except ImportError:
         print("adctoolbox is not installed, so the reference spectrum is not timed; "
               "install simtah[test]")
         return 1
 
-    # Time with the settings of simtah.measure
-    reference = functools.partial(adctoolbox.analyze_spectrum, **REFERENCE_SETTINGS)
+    # Time with the settings of simtah.measure, with no plot and no printed warnings
+    reference = functools.partial(adctoolbox.analyze_spectrum, **REFERENCE_SETTINGS,
+                                  create_plot=False, show_label=False)
     median, least = time_calls(reference, record)
     print(f"adctoolbox spectrum of {record.size} samples: median {median:.3f} s, "
           f"least {least:.3f} s")
