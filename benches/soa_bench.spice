@@ -23,5 +23,8 @@ aclock [mclk rst_n run] [trk_d hld_d ben_d c11 c10 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0
 aclock_out [trk_d hld_d ben_d] [trk hld ben] clock_out
 .model clock_out dac_bridge(out_low=0 out_high={vdd} t_rise=0.1n t_fall=0.1n)
 
-* Transient settings of the fft bench
-.options method=gear reltol=1e-6 abstol=1e-8 chgtol=1e-12
+* Transient settings of the fft bench, with gmin lowered from 1e-12 to
+* 1e-15 S. ngspice puts gmin across every junction, and with vdd at 0 V at
+* -40 C those conductances, not the junctions, set the operating point. At
+* 1e-12 S they held the p-well 0.47 V above node x at t = 0 (doc/soa.md).
+.options method=gear reltol=1e-6 abstol=1e-8 chgtol=1e-12 gmin=1e-15
