@@ -19,6 +19,9 @@ VIN = "v(vin)"
 TRK = "v(trk)"
 VECTORS = ("time", GATE, WELL, VOUT, VIN, TRK)
 
+# Vectors that the turn-off instant alone needs
+TURN_OFF_VECTORS = ("time", GATE, VIN, TRK)
+
 # Share of the span drawn before the trk fall
 LEAD = 0.2
 
@@ -80,12 +83,12 @@ def window(time, edge, span):
     return max(time[0], edge - LEAD * span), min(time[-1], edge + (1 - LEAD) * span)
 
 
-def windowed(waves, start, stop):
-    """Return every vector of VECTORS from start to stop, with both ends interpolated."""
+def windowed(waves, start, stop, names=VECTORS):
+    """Return the vectors of names from start to stop, with both ends interpolated."""
     time = waves["time"]
     inside = (time > start) & (time < stop)
     instants = np.concatenate(([start], time[inside], [stop]))
-    return {name: np.interp(instants, time, waves[name]) for name in VECTORS}
+    return {name: np.interp(instants, time, waves[name]) for name in names}
 
 
 def nearest(instants, edge):
@@ -106,16 +109,16 @@ def first_fall(time, values, level, after, what):
     return float(later[0])
 
 
-def measure(waves, edge, span):
-    """Return the Edge of the trk fall nearest to edge within span, all in seconds."""
-    missing = [name for name in VECTORS if name not in waves]
+def check_vectors(waves, names):
+    """Raise ValueError naming the vectors of names that waves lacks."""
+    missing = [name for name in names if name not in waves]
     if missing:
         raise ValueError(f"the raw file has no vector {', '.join(missing)}")
-    start, stop = window(waves["time"], edge, span)
-    cuts = windowed(waves, start, stop)
-    time = cuts["time"]
 
-    # Find the trk fall and the instant just before it
+
+def trk_instants(cuts, edge, start, stop):
+    """Return the trk fall nearest to edge and the last instant before it at 90 % of trk's level."""
+    time = cuts["time"]
     high = float(cuts[TRK].max())
     falls = crossings(time, cuts[TRK], high / 2)[1] if high > 0 else np.array([])
     if not falls.size:
@@ -125,7 +128,33 @@ def measure(waves, edge, span):
     starts = starts[starts <= trk_fall]
     if not starts.size:
         raise ValueError("trk starts to fall before the window; move --edge later or widen --span")
-    before = float(starts[-1])
+    return trk_fall, float(starts[-1])
+
+
+def turn_off(waves, edge, span):
+    """Return the trk fall nearest to edge and the gate's fall through vin plus the overdrive.
+
+    Both are in seconds. Only time, the gate, vin and trk are read, so the
+    well may fall as slowly as it likes.
+    """
+    check_vectors(waves, TURN_OFF_VECTORS)
+    start, stop = window(waves["time"], edge, span)
+    cuts = windowed(waves, start, stop, TURN_OFF_VECTORS)
+    trk_fall, before = trk_instants(cuts, edge, start, stop)
+    gate_off = first_fall(cuts["time"], cuts[GATE] - cuts[VIN], OVERDRIVE_VOLTS, before,
+                          "the gate above vin")
+    return trk_fall, gate_off
+
+
+def measure(waves, edge, span):
+    """Return the Edge of the trk fall nearest to edge within span, all in seconds."""
+    check_vectors(waves, VECTORS)
+    start, stop = window(waves["time"], edge, span)
+    cuts = windowed(waves, start, stop)
+    time = cuts["time"]
+
+    # Find the trk fall and the instant just before it
+    trk_fall, before = trk_instants(cuts, edge, start, stop)
 
     # Take the levels just before trk falls
     gate_level = float(np.interp(before, time, cuts[GATE]))
