@@ -8,7 +8,8 @@ switched-body switch with short probes. Probes of the landed schematic
 switch and a fourth reading of the plan followed. Each finding has an
 identifier from DR-1 to DR-38. The design of the schematic-level switch added the findings
 SD-1 to SD-10 from its sizing runs, ngspice runs of exploration decks that the repository does not keep, outside
-CI at the 9 points of the specification. This table gives one row
+CI at the 9 points of the specification, and the redesign of its precharge
+added SD-11 to SD-13 from the attempts in doc/attempts.md. This table gives one row
 for each, with the case that fails, its severity, the fix in the plan or the
 reason for none, and the test or run that covers it with its status.
 
@@ -241,10 +242,11 @@ Severity
      - A twin enters CI only with its measured cost in doc/budget.md. A
        CI-length run stays within 15 s, and the fft bench's CI length is set
        by measurement.
-     - doc/budget.md gives 18.2 to 19.4 s for a CI-length fft run on the
-       schematic, already over the 15 s bound, of which the junction areas
-       cost about 1.3 s. The extracted figure waits for the layout
-       (step 6). Open.
+     - doc/budget.md gives 24.7 to 27.2 s for a CI-length fft run on the
+       schematic of commit 3b5fe53, 10 to 12 s over the 15 s bound. The
+       redesigned precharge took ``tah_switch`` from 37 to 51 devices and
+       the tt and 27 C run from 19.7 to 26.2 s. The extracted figure waits
+       for the layout (step 6). Open.
    * - DR-22
      - A twin of clock_gap cannot run, since its 30 samples agree and signoff
        rejects such a twin.
@@ -261,9 +263,9 @@ Severity
        p-well. A PMOS whose n-well is the top plate precharges the top plate.
        A doubler's NMOS sits in an isolated p-well at vdd.
      - Every NMOS with a boosted gate in ``tah_switch`` has the well as
-       its body, and the top plate is precharged by a PMOS on a top-plate
-       n-well. The soa bench finds no gate pair above 3.52 V at any of the
-       9 points.
+       its body. The precharge PMOS now sits in an n-well held at the
+       higher of vdd and the top plate (DR-36). The soa bench finds no gate
+       pair above 4.17 V at any of the 9 points.
    * - DR-24
      - Only hld reset the bottom plate, so the top plate floated at vin plus
        the boost through every gap, after ben falls and in reset, and
@@ -287,9 +289,9 @@ Severity
        outside the isolated well. The soa bench prints forward_v, which
        junction_bias holds to 0.4 V.
      - ``tah_switch`` uses a 1 um tie and a well capacitance (SD-2). The
-       soa bench finds the well at most 0.05 V above vout at all 9 points.
-       junction_bias misses for other junctions (DR-28), so the pending row
-       ``tah:spec:junction_bias*`` stands.
+       soa bench finds the well at most 0.05 V above vout at all 9 points,
+       and junction_bias passes there. Its pending key is narrowed to
+       ``tah:spec:junction_bias`` for the extracted netlist.
    * - DR-26
      - A budget of 332 ohm into 2.40 pF gives 199.8 MHz, below the row.
      - low
@@ -311,10 +313,10 @@ Severity
      - The top plate is precharged whenever hld is high or ben is low. The
        soa bench ramps vdd from 0 V in 50 ns with ben low and holds reset
        for 1.2 us.
-     - The soa bench runs at all 9 points in CI and finds XPC body to
-       drain forward-biased by 0.87 to 1.15 V during the ramp (doc/soa.md).
-       Pending row ``tah:spec:junction_bias*``. The precharge redesign is
-       open (step 4).
+     - The soa bench runs at all 9 points in CI. With the ben-low
+       precharge, the n-well of DR-36 and the bottom plate's MIM returned to
+       vdd, power-up leaves at most 0.36 V of forward bias, at the source of
+       XWV at ff and -40 C (doc/soa.md). Done for the schematic.
    * - DR-29
      - No schematic MOS carried ad, as, pd or ps. The kit's version 4.5
        models then give a device a fixed 1e-14 A junction saturation
@@ -336,7 +338,11 @@ Severity
      - No junction of the precharge may be forward-biased by the dip
        (DR-36), and the boost capacitor is sized for sfdr. Each attempt
        goes in doc/attempts.md.
-     - The precharge redesign (step 4). Open.
+     - The boost capacitor sweep of doc/attempts.md at the worst point,
+       ss and 125 C, with the noise at zero. With the junction-free
+       precharge sfdr rises with the boost capacitor and levels off near
+       79.8 dB from 2.0 pF (SD-13). The design takes 1.2 pF, the smallest
+       size within 0.5 dB of the sweep's best. Done for the schematic.
    * - DR-31
      - With the boost capacitor at a tenth, sfdr fell by only about 1 dB
        below the row at ff and 125 C, so the sfdr fault is not caught,
@@ -344,9 +350,9 @@ Severity
      - medium
      - A second entry, boost_cap_tenth_junction, holds the same patch to
        junction_bias. The nominal design is not weakened.
-     - With the junction areas the sfdr entry is caught (SD-10). The
-       junction entry comes once junction_bias passes at every point
-       (step 4). Open.
+     - Both entries run in CI. The patched copy misses sfdr at all 9
+       points, 51.5 to 59.5 dB with the CI deck, and junction_bias at all
+       9, 0.73 to 0.97 V at XWV (doc/attempts.md). Done for the schematic.
    * - DR-32
      - The 256-sample deck with the noise at zero stalled at ff and 125 C
        at a trk fall, the same way twice, and trnoise could lead any CI run
@@ -357,17 +363,18 @@ Severity
        point 3.3 fs before a clock edge, after which nodes with no junction
        capacitance ran away at femtosecond steps. The junction areas of
        DR-29 damp it.
-     - ``-D fft_deck=fft_full_quiet`` completes at all 9 points, and forced
-       gaps of 1 to 30 fs before every kind of edge complete
-       (doc/fft.md). Done for the schematic.
+     - ``-D fft_deck=fft_full_quiet`` completes at all 9 points, also on
+       the redesigned switch, and forced gaps of 1 to 30 fs before every
+       kind of edge complete (doc/fft.md). Done for the schematic.
    * - DR-33
      - Single draws of a bench with trnoise were reported as the design's
        figures.
      - medium
      - A document that gives such a figure says that it is one draw and
        gives the spread over at least six draws at the worst point.
-     - doc/fft.md gives six draws at ff and 125 C beside the figures with
-       the noise at zero. Done for the schematic.
+     - doc/fft.md gives six draws at ss and 125 C, the worst point of the
+       redesigned switch, beside the figures with the noise at zero, and
+       names each probe figure as one draw. Done for the schematic.
    * - DR-34
      - The clock's dac_bridge had a fixed 3.3 V high level, so a run at
        another vdd overdrove or underdrove every logic input.
@@ -384,8 +391,10 @@ Severity
      - high
      - The ben-low term of the precharge waits for the delayed off
        condition that releases the bottom plate.
-     - The soa bench runs a reset in track at 2.65 V and at 0.65 V at all 9
-       points. The ben-low precharge is open (step 4).
+     - The ben-low path pulls the precharge gate down only through offd and
+       ready, the NOR of ben and the bottom plate. The soa bench runs a
+       reset in track at 2.65 V and at 0.65 V at all 9 points, and soa
+       passes with a least margin of 0.83 V. Done for the schematic.
    * - DR-36
      - Sizing the boost capacitor by the dip needed about 2.1 pF for a
        0.3 V dip, and its tenth then sat near the sfdr optimum.
@@ -394,8 +403,10 @@ Severity
        forward-bias, by a cross-coupled n-well bias or an NMOS precharge,
        and the boost capacitor is sized for sfdr. The dip-sized PMOS
        precharge is only a recorded fallback.
-     - The precharge redesign (step 4), judged by the soa bench at all 9
-       points. Open.
+     - ``tah_switch`` takes the cross-coupled n-well, with a third device
+       that ties the well to the top plate through track and a MIM to vdd
+       (SD-11). soa and junction_bias pass at all 9 points, and the fallback
+       was not needed (doc/attempts.md). Done for the schematic.
    * - DR-37
      - CI judges rows on draws that do not repeat, so a worst point near a
        limit, or a fault copy near it, passes or fails by chance.
@@ -404,9 +415,10 @@ Severity
        its limit at its worst point (sfdr 76 dB and sndr 66 dB after
        extraction), and a fault copy misses by as much. A closer one is
        mended or named in its pending row.
-     - Six draws at ff and 125 C gave sfdr 79.9 to 81.6 dB, standard
-       deviation 0.67 dB, and the fault copy misses by 6.4 dB with the
-       noise at zero (doc/fft.md). The extracted figures wait for the
+     - Six draws at ss and 125 C, the worst point, gave sfdr 77.96 to
+       80.40 dB, standard deviation 0.90 dB, and sndr 76.86 to 78.61 dB,
+       0.65 dB. The fault copy misses by 6.4 dB at its closest point with a
+       spread of 0.023 dB (doc/fft.md). The extracted figures wait for the
        layout (step 6). Open.
    * - DR-38
      - The top-plate switch stays on while the gate is pulled down, and
@@ -416,21 +428,23 @@ Severity
      - The top-plate switch is off before the pull-down starts, or the fft
        probe shows its current does not matter, with the turn-off slope
        counted against the 16 ps/V budget.
-     - The probe in the notes "Probe of the schematic bootstrap", section
-       "Mismatch and turn-off timing", found -2.2 ps/V at ff and 125 C
-       before the junction areas. The measurement on the redesigned switch
-       is open (step 4).
+     - ``python -m simtah.benches.turnoff`` on the fft probe gives -4.43
+       ps/V at ss and 125 C and -4.03 ps/V at ff and 125 C between 0.65 and
+       2.65 V, and the soa bench agrees within 0.3 ps (doc/fft.md). The Ron
+       part of the budget waits for the bandwidth bench. Done for the
+       turn-off.
    * - SD-1
      - With a 0.4 pF boost capacitor the top plate fell to 2.1 to 2.5 V
        after each sample, so the precharge PMOS, whose n-well is the top
        plate, had its vdd diffusion 0.7 to 1.05 V forward-biased until
        hld.
      - high
-     - The boost capacitor is a 28 um MIM, about 1.6 pF. vdd minus the top
+     - The boost capacitor was a 28 um MIM, about 1.6 pF. vdd minus the top
        plate stayed at 0.29 to 0.36 V in the sizing runs at all 9 points.
-     - With junction areas the soa bench finds 0.34 to 0.42 V in normal
-       sampling, over the row at ff and 27 C and at ff and 125 C. Pending
-       row ``tah:spec:junction_bias*``, for the redesign of DR-36.
+     - The precharge n-well of DR-36 no longer sits on the top plate, so the
+       dip biases no junction of the precharge, and the boost capacitor is
+       1.2 pF for sfdr (SD-13). junction_bias passes at all 9 points. Done
+       for the schematic.
    * - SD-2
      - The rising gate coupled the floating well up by about 0.6 V per
        volt before the tie conducted, and the well overtook vout by up to
@@ -446,10 +460,12 @@ Severity
        drew charge from the top plate, 0.5 V below the well that holds the
        bottom-plate device.
      - high
-     - A 12 um MIM on the bottom plate, and the bottom plate tied to the
-       well while off, so it cannot fall below it.
-     - The soa bench finds the bottom plate at most 0.29 V below the well
-       at all 9 points. Done for the schematic.
+     - A MIM on the bottom plate, and the bottom plate tied to the well
+       while off, so it cannot fall below it. The MIM is 10 um and returns
+       to vdd since the redesign (SD-11). At 8 um the bottom-plate device
+       reached 0.399 V.
+     - The soa bench finds the well at most 0.30 V above the bottom plate
+       at any of the 9 points. Done for the schematic.
    * - SD-4
      - With the gate of the top-plate PMOS pulled to the top plate while
        off, that PMOS and its pull-up saw the top plate against a switch
@@ -471,9 +487,14 @@ Severity
        first pull-down makes the delay, so every node is driven when the
        other input moves.
      - The soa bench finds nb at most 0.09 V above vdd at all 9 points.
-       The NMOS stack of the switch-off gate shows the same effect, with
-       node na 0.49 to 0.55 V below vss when reset falls in track. Pending
-       row ``tah:spec:junction_bias*``.
+       The NMOS stack of the switch-off gate showed the same effect, with
+       node na 0.49 to 0.55 V below vss when reset fell in track, and so
+       did the stack of the ben-low precharge. The trk device now sits next
+       to vss with ben delayed by two inverters, and the offd device above
+       the ready device, so both middle nodes are left high. After
+       power-up the largest forward bias at any of the 9 points is 0.344 V,
+       at the output of the inverter that delays ben. Done for the
+       schematic.
    * - SD-6
      - ngspice stalled at clock edges with a time step of 1e-22 s at
        random points, with the default current and charge tolerances and
@@ -504,9 +525,10 @@ Severity
      - trnoise does not repeat from run to run, so sfdr_db and sndr_db of
        a 64-sample record move by about 2 dB between identical runs.
      - medium
-     - None. With junction areas the worst point keeps 14.8 dB over the sfdr
-       row and 18.6 dB over the sndr row with the noise at zero.
-     - Six draws at ff and 125 C spread over 1.7 dB of sfdr and 0.9 dB of
+     - None. With the noise at zero the worst point, ss and 125 C since
+       the redesign, keeps 13.4 dB over the sfdr row and 17.3 dB over the
+       sndr row.
+     - Six draws at ss and 125 C spread over 2.4 dB of sfdr and 1.7 dB of
        sndr (doc/fft.md). ``signoff run signoff/tah.toml``, the spec check,
        passes.
    * - SD-10
@@ -520,7 +542,43 @@ Severity
        and 125 C with the noise at zero.
      - The fault runs in CI in ``signoff run signoff/tah.toml`` and is
        caught, so ``simtah:fault:boost_cap_tenth`` left
-       ``signoff/pending``.
+       ``signoff/pending``. At the new size its copy gives 51.5 to 59.5 dB
+       with the CI deck at all 9 points.
+   * - SD-11
+     - A cross-coupled pair leaves its n-well floating while vdd and the
+       top plate differ by less than a threshold, and at power-up below
+       about 1 V of vdd, where no device conducts. The well then followed
+       the top plate and lagged vdd by 0.67 V at power-up, and lagged the
+       rising top plate by 1.0 V in track.
+     - high
+     - XWT ties the well to the top plate through the whole track phase,
+       gated like the top-plate switch. A 2 um MIM from the well to vdd
+       holds it between thresholds, and the bottom plate's MIM returns to
+       vdd so that both plates rise with vdd at power-up.
+     - The soa bench gives at most 0.36 V at power-up and 0.344 V after it
+       at all 9 points (doc/attempts.md, attempts 1 to 18). Done for the
+       schematic.
+   * - SD-12
+     - The soa bench's operating point with vdd at 0 V was set by gmin,
+       which ngspice puts across every junction. At -40 C it held the
+       p-well 0.47 V above node x, a forward bias the row counted.
+     - medium
+     - The soa bench runs with gmin at 1e-15 S. The p-well then sits 0.15
+       V above x at that point, and 0.002 V above it at 1e-18 S.
+     - The operating points at three values of gmin in doc/soa.md. Done.
+   * - SD-13
+     - With the junction-free precharge the boost capacitor's sfdr optimum
+       left 0.4 pF. The well follows the top plate in track and its
+       capacitance to vdd is charged from the boost capacitor by an amount
+       that grows with vin, so at 0.4 pF sfdr fell to 77.0 dB at ff and
+       125 C against 82.3 dB for the landed precharge.
+     - medium
+     - The boost capacitor is sized by the sweep at the worst point, 1.2 pF,
+       the smallest size within 0.5 dB of the best. The MIM on the well is
+       the least that holds junction_bias at power-up, 2 um, since 3 um cost
+       1.4 to 1.8 dB.
+     - The sweeps of doc/attempts.md, and 79.375 dB at ss and 125 C with
+       the noise at zero (doc/fft.md). Done for the schematic.
 
 The review kept two points as they are. The variant rows hold the release
 until the differential and 5 V versions are built, since the pending list

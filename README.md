@@ -60,8 +60,8 @@ machine's own, and `.ci/run` stops at once if one is missing.
 | `schematic/` | hand-written SPICE subcircuits of each cell, `tah` and `tah_switch` among them |
 | `rtl/` | the clock model `tah_clock.v` and its Icarus bench |
 | `benches/` | ngspice decks |
-| `simtah/benches/` | post scripts of the benches, the command of the soa bench and the raw file reader |
+| `simtah/benches/` | post scripts of the benches, the command of the soa bench, the turn-off edge plot and its slope against vin, and the raw file reader |
 | `simtah/checks/` | the terminal-voltage and junction check that the soa bench runs |
 | `signoff/` | configuration, locked specification, pending list |
 | `tests/` | pytest tests of the generators, the junction areas, the measurements, the post scripts, the soa check and the design review table, with the records the project writes in `tests/cases/` and the fault patches in `tests/faults/` |
-| `doc/` | layout, measurement, fft bench and soa bench guides, the design review table `doc/design_review.rst`, time and capacitance budget |
+| `doc/` | layout, measurement, fft bench and soa bench guides, the record of the precharge attempts, the design review table `doc/design_review.rst`, time and capacitance budget |

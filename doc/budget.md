@@ -8,25 +8,24 @@ whenever a bench or a layout changes.
 
 You can compare each step with the budget that the architecture gives it for
 a 2-core machine. The figures come from `.ci/run` on a clean clone of commit
-5a1db30, "Test that a soa run with no waveform, a cut waveform, an early end,
-no clock library or an ngspice failure fails", with an empty HOME, run under
-`taskset -c 0,1` on an 8-core machine, so that two cores were used. The
-build, pytest and signoff lines are single runs of each step alone in that
-clone under the same `taskset`, after the whole run.
+17b5dde, "Time the switch turn-off at every trk fall of a raw file and fit
+it against vin", with an empty HOME, run under `taskset -c 0,1` on an
+8-core machine, so that two cores were used. They are the step times that
+`.ci/run` prints and the check times that signoff prints in the same run.
 
 | Step | Measured on 2 cores | Budget on 2 cores |
 |---|---|---|
-| apt packages and tool check | 2 s | 5 min for installs and venv |
-| venv and pip packages, matplotlib, docutils and adctoolbox with scipy included | 22 s | (in the line above) |
-| build from source, `make layouts` | 0.5 s | 3 min |
-| build from source, `make clock` from an empty `build/clock` | 9.5 s | (in the line above) |
-| pytest, 374 tests and 2 listed misses | 12.3 s | 4 min |
-| Icarus clock bench, `make clock-test` | 0.5 s | (in the line above) |
-| `signoff run signoff/tah.toml` whole, 9 fft and 9 soa runs, and 9 fft runs of the fault copy | 188 s | 30 min |
-| whole `.ci/run` | 232 s | 60 min |
+| apt packages and tool check | 3 s | 5 min for installs and venv |
+| venv and pip packages, matplotlib, docutils and adctoolbox with scipy included | 24 s | (in the line above) |
+| pytest, 398 tests and 2 listed misses | 14.3 s | 4 min |
+| `signoff run signoff/tah.toml`, spec check, 9 fft and 9 soa runs | 159 s | 30 min for the whole signoff run |
+| `signoff run signoff/tah.toml`, fault check, 9 fft runs in the copy of boost_cap_tenth and 9 soa runs in the copy of boost_cap_tenth_junction | 198 s | (in the line above) |
+| whole `.ci/run` | 412 s | 60 min |
 
-In the `signoff run` alone, signoff gave 110 s to the spec check and 77 s to
-the fault copy.
+The clock bench, the layouts, the clock library and the other signoff
+checks take the rest, about 14 s. The redesigned precharge of commit
+3b5fe53 made the run 180 s longer than the 232 s of commit 5a1db30, by the
+new fault copy and by the longer fft runs below.
 
 ## Measurement speed
 
@@ -62,34 +61,42 @@ at the peak for thousands of samples.
 `signoff run` runs the fft bench for the rows sfdr, sndr, supply_current and
 clock_gap, and the soa bench for the rows soa and junction_bias, once each
 at each of the 9 points. The fault boost_cap_tenth runs the fft bench 9 times
-more on its patched copy, for the sfdr row. The other benches are for
-characterisation and run by `signoff sim`.
+more on its patched copy, for the sfdr row, and boost_cap_tenth_junction
+runs the soa bench 9 times more, for junction_bias. The other benches are
+for characterisation and run by `signoff sim`.
 
 | Bench | Runs in one `signoff run` | Time of one run | What it prints |
 |---|---|---|---|
-| `fft`, 64 samples with 31 cycles | 9, and 9 more in the fault copy | 18.2 to 19.4 s | `hold_pf`, `ktc_uv`, `sfdr_db`, `sndr_db`, `enob`, `idd_ua`, `clock_gap_ns` |
-| `soa`, 6806 ns from power-up | 9 | 8.4 to 12.1 s | `margin_v`, `forward_v` and notes |
+| `fft`, 64 samples with 31 cycles | 9, and 9 more in the fault copy | 24.7 to 27.2 s | `hold_pf`, `ktc_uv`, `sfdr_db`, `sndr_db`, `enob`, `idd_ua`, `clock_gap_ns` |
+| `soa`, 6806 ns from power-up | 9, and 9 more in the fault copy | 11.9 to 15.0 s | `margin_v`, `forward_v` and notes |
 | `fft_full`, 256 samples with 127 cycles, outside CI | none | 54.4 s, before the junction areas | the same as `fft` |
-| `fft_full_quiet`, the same with the noise at zero, outside CI | none | 46 to 58 s | the same as `fft` |
+| `fft_full_quiet`, the same with the noise at zero, outside CI | none | 46 to 58 s, before the redesigned precharge | the same as `fft` |
 | `hold` | none | one `.ac` point | `c_pf`, the capacitance from vout to vss |
 | `switch_off` | none | one `.ac` point | `c_vin_vout_ff`, C(vin, vout) with the gate at vss |
 
-The fft times are of `ngspice -b` alone on the decks that the clean clone's
-`signoff run` of commit 6e7fd93 wrote into `build/signoff/tah/spec/fft/`,
-pinned to one core with `taskset`: tt and 27 C took 18.2 s with no other run
-on the machine, and ss and 125 C 19.4 s and ff and -40 C 18.2 s with the two
-side by side. The soa times are of `python -m simtah.benches.soa` on the
-run folders of the same `signoff run`, with its environment set by hand,
-pinned to one core each and three at a time: tt and 27 C took 8.4 s, ff and
-125 C 8.9 s and ss and -40 C 12.1 s. The full-length quiet times are those of `signoff sim` at each point
-alone, pinned to one core and three at a time, in a scratch clone with the
-schematics of commit d83bc3d and the benches of commit 02b2708.
+The fft and soa times come from the run folders that the clean clone's
+`signoff run` of commit 17b5dde wrote into `build/signoff/tah/spec/`. The
+fft times are of `ngspice -b run.sp`, and the soa times of
+`python -m simtah.benches.soa` with its environment set by hand. Each run
+had its own core under `taskset`, six at a time: fft at tt and 27 C, ss
+and 125 C and ff and -40 C, and soa at tt and 27 C, ss and -40 C and ff and
+125 C. SPICE_USERINIT_DIR pointed at the start-up file that signoff writes,
+which sets `ngbehavior=hsa` for the kit. Without it the soa run at ss and
+-40 C gave 0.3917 V in place of signoff's 0.3548 V, so a timing run without
+that file is not the same simulation.
+
+The redesign made the fft run longer. With `signoff sim ... fft
+--schematic --corner tt --at temp=27 -j 1` in two scratch clones and the
+same timing, side by side on two cores, the landed design of commit d0db63a
+took 19.7 s and the design of commit 3b5fe53 26.2 s. `tah_switch` went from
+37 to 51 devices. The earlier figures of 18.2 to 19.4 s on commit 6e7fd93
+do not say whether they ran with the start-up file.
 
 The architecture bounds a CI-length run at 15 s on the extracted netlist.
-The fft bench on the schematic is already 3 to 4 s over that bound, and 64
-samples is the shortest record that the architecture names. The same tt and
-27 C deck with the junction areas taken out of its netlist took 16.9 s under
-the same conditions, so the areas cost about 1.3 s. An earlier measurement
+The fft bench on the schematic is already 10 to 12 s over that bound, and 64
+samples is the shortest record that the architecture names. On commit
+6e7fd93 the tt and 27 C deck with the junction areas taken out of its
+netlist took 16.9 s against 18.2 s with them, so the areas cost about 1.3 s. An earlier measurement
 of the decks of commit 2b5c985 gave 14.1 to 15.6 s. The extracted netlist does not exist yet,
 so the bound stays open until the first landing of the layout measures it
 (DR-21 of the design review). The step and tolerance sweep below shows no

@@ -2,7 +2,7 @@
 
 The fft bench drives the bootstrapped track-and-hold `tah` with a coherent
 2 Vpp tone at 10 MS/s and judges the held samples. The block is the sampling
-switch `tah_switch` with its 1.6 pF boost capacitor and the 2 pF hold
+switch `tah_switch` with its 1.2 pF boost capacitor and the 2 pF hold
 capacitor `tah_hold`. A clock model made from the project's RTL makes trk,
 hld and ben, and a noise source in series with the input adds kT/C noise, so
 one record gives SFDR, SNDR, supply current and the clock gap together.
@@ -105,42 +105,106 @@ The full-length deck with the noise source at zero gives figures that
 repeat exactly, so it shows what a change of the circuit does. The table
 gives the nine points of
 `signoff sim signoff/tah.toml fft --schematic -j 4 -D fft_deck=fft_full_quiet`
-on commit 3c596ee, where every MOS carries its junction areas, beside the same
-command on the schematic of commit 7549b3e, which had none, with the benches
-of commit 02b2708.
+on the schematic of commit 3b5fe53, with the junction-free precharge and a
+1.2 pF boost capacitor, beside the same command on commit 3c596ee, whose
+precharge PMOS had its n-well on the top plate and a 1.6 pF boost
+capacitor.
 
-| Point | sfdr_db with areas | sndr_db with areas | idd_ua with areas | sfdr_db without | idd_ua without |
+| Point | sfdr_db | sndr_db | idd_ua | sfdr_db, 3c596ee | idd_ua, 3c596ee |
 |---|---|---|---|---|---|
-| tt, -40 C | 84.218 | 84.081 | 12.618 | 89.803 | 11.224 |
-| tt, 27 C | 82.936 | 82.826 | 12.289 | 88.198 | 10.844 |
-| tt, 125 C | 81.005 | 80.867 | 12.291 | 86.077 | 10.777 |
-| ss, -40 C | 84.352 | 84.257 | 12.371 | 90.094 | 10.819 |
-| ss, 27 C | 82.945 | 82.856 | 12.113 | 88.681 | 10.506 |
-| ss, 125 C | 81.022 | 80.904 | 12.171 | 86.481 | 10.490 |
-| ff, -40 C | 83.679 | 83.491 | 12.929 | 88.660 | 11.712 |
-| ff, 27 C | 82.773 | 82.615 | 12.523 | 87.318 | 11.260 |
-| ff, 125 C | 80.761 | 80.591 | 12.463 | stalled at 21.4998 us | |
+| tt, -40 C | 82.340 | 82.227 | 12.051 | 84.218 | 12.618 |
+| tt, 27 C | 81.170 | 81.102 | 11.837 | 82.936 | 12.289 |
+| tt, 125 C | 79.588 | 79.509 | 11.945 | 81.005 | 12.291 |
+| ss, -40 C | 82.308 | 82.244 | 11.747 | 84.352 | 12.371 |
+| ss, 27 C | 81.047 | 80.993 | 11.600 | 82.945 | 12.113 |
+| ss, 125 C | 79.375 | 79.316 | 11.761 | 81.022 | 12.171 |
+| ff, -40 C | 82.123 | 81.988 | 12.414 | 83.679 | 12.929 |
+| ff, 27 C | 81.049 | 80.955 | 12.126 | 82.773 | 12.523 |
+| ff, 125 C | 79.543 | 79.439 | 12.179 | 80.761 | 12.463 |
 
-clock_gap_ns was 6.25 at every point. The junction areas cost 4.5 to 5.7 dB
-of sfdr and add 1.2 to 1.7 uA of supply current, since every diffusion now
-loads its node. The worst point is ff and 125 C, 14.8 dB over the sfdr row.
-The run took 161 s for the nine points, four at a time on the 8-core
-machine.
+clock_gap_ns was 6.25 at every point. The worst point is now ss and 125 C,
+13.4 dB over the sfdr row. The precharge n-well follows the top plate in
+track and draws its charge from the boost capacitor, which costs 1.2 to 2.0
+dB against commit 3c596ee. doc/attempts.md gives the attempts and the boost
+capacitor sweep.
+
+Commit 3c596ee was itself the first with junction areas on every MOS. On
+its schematic the areas cost 4.5 to 5.7 dB of sfdr and added 1.2 to 1.7 uA
+of supply current against commit 7549b3e, which had none, since every
+diffusion then loads its node. At ff and 125 C the deck of commit 7549b3e
+stalled at 21.4998 us, as the next section but one tells.
 
 ### Draws at the worst point
 
 One CI-length run carries one draw of the noise source. Six runs of
-`signoff sim signoff/tah.toml fft --schematic --corner ff --at temp=125` on
-commit 3c596ee gave the figures below.
+`signoff sim signoff/tah.toml fft --schematic --corner ss --at temp=125`
+on the schematic of commit 3b5fe53 gave the figures below.
 
-| Figure | Least | Greatest | Mean | Standard deviation |
+| Figure | Least | Greatest | Mean | Standard deviation | Least less the row |
+|---|---|---|---|---|---|
+| sfdr_db | 77.955 | 80.403 | 79.56 | 0.90 | 11.96 dB |
+| sndr_db | 76.860 | 78.609 | 78.03 | 0.65 | 14.86 dB |
+| idd_ua | 11.696 | 11.696 | 11.696 | 0 | 288.3 uA |
+
+The second harmonic sits near -79 dBc, well above the noise in its bin, so
+a draw moves sfdr by about a dB. Four standard deviations are 3.6 dB of
+sfdr and 2.6 dB of sndr, so every draw keeps the margin of DR-37 on the
+schematic. clock_gap_ns does not depend on the noise and was 6.25 in every
+draw. The extracted netlist, which DR-37 holds to 76 dB of sfdr and 66 dB
+of sndr, waits for the layout.
+
+The fault copy of `tests/faults/boost_cap_tenth.patch` is closest to the
+row at ss and -40 C. Six draws there gave sfdr from 59.526 to 59.584 dB,
+a standard deviation of 0.023 dB, so it misses the row by 6.4 dB, over 250
+of its own standard deviations and seven of the design's. doc/attempts.md
+gives the copy at all nine points.
+
+### Turn-off instant against the input
+
+The fft probe deck saves the switch gate, so
+`python -m simtah.benches.turnoff` times every trk fall of its raw file,
+from trk through half its level to the gate through vin + 1 V, and fits
+the delay against vin at the trk fall.
+
+```
+signoff sim signoff/tah.toml fft --schematic --corner ss --at temp=125 -D fft_deck=fft_probe -j 1
+python -m simtah.benches.turnoff build/signoff/tah.sim.fft/spec/fft/ss_temp_125.0/fft_probe.raw --after 1000
+```
+
+| Printed | Meaning |
+|---|---|
+| `edges` | trk falls measured, those whose 3 ns window fits the record |
+| `low_vin_v`, `low_delay_ps` | vin and delay of the fall with the least vin |
+| `high_vin_v`, `high_delay_ps` | the same for the greatest vin |
+| `end_slope_ps_per_v` | the delay difference of those two falls over their vin difference |
+| `fit_slope_ps_per_v`, `fit_delay_ps` | the least-squares line over every fall, and its delay at 1.65 V |
+
+A negative slope means the switch turns off earlier at a higher input. The
+command exits 1 with a message on a missing or garbled file, a missing
+vector, fewer than two falls, a spread of vin under 0.1 V, or a fall whose
+gate does not pass vin + 1 V within its window.
+
+The probe runs below used the schematic of commit 3b5fe53. Each is one
+draw of the noise source, which moves vin by about 50 uV rms and the delay
+by far less than the figures' last digit.
+
+| Point | Delay at 0.650 V | Delay at 2.650 V | End slope | Fitted slope over 63 falls |
 |---|---|---|---|---|
-| sfdr_db | 79.901 | 81.569 | 80.66 | 0.67 |
-| sndr_db | 78.041 | 78.930 | 78.43 | 0.34 |
+| ss, 125 C, the worst point | 307.28 ps | 298.42 ps | -4.43 ps/V | -4.13 ps/V |
+| ff, 125 C | 257.25 ps | 249.20 ps | -4.03 ps/V | -3.70 ps/V |
 
-The second harmonic now sits near -81 dBc, well above the noise in its bin,
-so a draw moves sfdr by less than a dB. Before the junction areas the same
-point spread over 7.6 dB, as the architecture's section "Benches" reports.
+The turn-off instant moves by at most 4.4 ps/V, a quarter of the 16 ps/V
+budget of the architecture for the whole signal-dependent delay. The other
+part of that budget, Ch times the slope of Ron with vin, waits for the
+bandwidth bench. The top-plate switch XTG still conducts while the gate is
+pulled down, and this measurement shows that its current moves the
+sampling instant by this much and no more (DR-38).
+
+The soa bench holds vin at exactly 0.65 and 2.65 V at its trk falls, so
+the same command on its raw file is a second simulation with a static
+input and no noise. On the same schematic it gave 307.37 and 298.70 ps at
+ss and 125 C, -4.33 ps/V, and 257.39 and 249.27 ps at ff and 125 C,
+-4.06 ps/V, within 0.3 ps of the probe.
 
 ### The stall of the full-length deck
 

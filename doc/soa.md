@@ -25,7 +25,7 @@ terminal nets, writes the deck `soa.sp` into the run folder around
 | events | ten stops and resets, listed below, each followed by a restart three periods later |
 | length | 6806 ns |
 | saved | the voltage of every net on a MOS terminal and of the pins |
-| transient | Gear integration, reltol 1e-6, abstol 1e-8, chgtol 1e-12, maximum step 400 ps, as in the fft bench |
+| transient | Gear integration, reltol 1e-6, abstol 1e-8, chgtol 1e-12, maximum step 400 ps, as in the fft bench, and gmin 1e-15 S |
 
 Every track phase starts 2 V away from the value held before it, which is
 the case where the p-well can overtake vout (DR-25 of the design review).
@@ -96,41 +96,58 @@ ngspice log `soa_ngspice.txt` and `command.log`, where the notes are.
 
 ## Results on the schematic
 
-The nine points of `signoff sim signoff/tah.toml soa --schematic -j 3` on
-commit 3c596ee gave the figures below. The notes of each run name the same
-devices at every point.
+The nine points of `signoff sim signoff/tah.toml soa --schematic -j 8` on
+the schematic of commit 3b5fe53 gave the figures below, beside those of
+the landed design of commit 3c596ee, whose precharge PMOS had its n-well
+on the top plate.
 
-| Point | margin_v | forward_v |
-|---|---|---|
-| tt, -40 C | 1.4886 | 1.1486 |
-| tt, 27 C | 1.4954 | 1.0480 |
-| tt, 125 C | 1.5127 | 0.8781 |
-| ss, -40 C | 1.4802 | 1.1546 |
-| ss, 27 C | 1.4873 | 1.0562 |
-| ss, 125 C | 1.5050 | 0.8872 |
-| ff, -40 C | 1.4967 | 1.1425 |
-| ff, 27 C | 1.5035 | 1.0378 |
-| ff, 125 C | 1.5220 | 0.8692 |
+| Point | margin_v | forward_v | margin_v, 3c596ee | forward_v, 3c596ee |
+|---|---|---|---|---|
+| tt, -40 C | 0.8978 | 0.3581 | 1.4886 | 1.1486 |
+| tt, 27 C | 1.0276 | 0.3330 | 1.4954 | 1.0480 |
+| tt, 125 C | 1.2484 | 0.3361 | 1.5127 | 0.8781 |
+| ss, -40 C | 0.8349 | 0.3548 | 1.4802 | 1.1546 |
+| ss, 27 C | 0.9767 | 0.3384 | 1.4873 | 1.0562 |
+| ss, 125 C | 1.1657 | 0.3440 | 1.5050 | 0.8872 |
+| ff, -40 C | 0.9632 | 0.3596 | 1.4967 | 1.1425 |
+| ff, 27 C | 1.0845 | 0.3293 | 1.5035 | 1.0378 |
+| ff, 125 C | 1.3161 | 0.3300 | 1.5220 | 0.8692 |
 
-The soa row passes at every point. The least margin is always XDP2, the
-PMOS of the second delay stage, from its gate onb to its source at vdd,
-3.48 to 3.52 V against 5.0 V, when reset falls in track at 2.65 V.
+Both rows pass at every point. The least margin is XPX, the keeper of the
+precharge gate, from its gate on the bottom plate to its body, the
+precharge n-well, 4.17 V against 5.0 V at 4.650 us at ss and -40 C. There
+the n-well still sits near the top plate's level of the last track phase
+while the bottom plate is already at vss.
 
-The junction_bias row fails at every point. These junctions pass 0.4 V.
+The largest forward bias comes at power-up, 23 ns into the run at ff and
+-40 C, where vdd leads the precharge n-well by 0.36 V across the source of
+XWV. Below about 1 V of vdd no device conducts, and the well follows vdd
+only through its MIM to vdd and through the top plate, which the bottom
+plate's MIM to vdd lifts. After power-up the largest forward bias is
+0.344 V, at ss and 125 C, where the inverter output bend rises above vdd
+as ben falls in a reset, across the drain of XFP. doc/attempts.md gives
+the attempts that led here.
 
-| Junction | Worst | Stretch | Cause |
-|---|---|---|---|
-| XPC body to drain, the vdd diffusion of the precharge PMOS into its top-plate n-well | 0.87 to 1.15 V, 30 to 39 ns into the run | start-up | the top plate floats while vdd ramps, and still sits 0.41 to 0.73 V below vdd at the end of the 1.2 us reset, until the first hld (DR-28) |
-| XXB body to drain, and XXV body to drain at ss and -40 C | 0.43 to 0.47 V at -40 C | t = 0 | the operating point with vdd at 0 V and vin at 1.65 V leaves node x about 0.47 V below the floating well, and at ss 0.43 V above vdd |
-| XLN1 body to source, node na between the two NMOS of the switch-off gate | 0.49 to 0.55 V | reset in track | trk and ben fall together and their gates couple the floating node na below vss |
-| XPC body to drain | 0.34 to 0.42 V, over 0.4 V at ff and 27 C and at ff and 125 C | normal sampling, 6 ns after a trk fall at 2.65 V | the top plate's dip while the gate is pulled down |
+### The unpowered operating point
 
-When ben falls, trk falls one master clock tick earlier, and na reaches
-0.35 to 0.36 V at the three points whose notes were read (tt and 27 C, ss
-and -40 C, ff and 125 C). The redesign of the precharge that follows this
-bench is judged by it at all nine points. The figures of the table other
-than the notes come from the raw files of a repeat of the same command,
-which printed the same figures.
+The bench starts from an operating point with vdd at 0 V and vin at
+1.65 V. No device conducts, and ngspice puts gmin, 1e-12 S unless set,
+across every junction. At -40 C the junctions' own currents are far
+smaller, so those conductances divide vin among the floating nodes. With
+the soa bench of commit d0db63a the p-well sat at 0.89 V and node x at
+0.43 V at ss and -40 C, a forward bias of 0.47 V that the row counted.
+
+An operating point of the same deck at ss and -40 C at three values of
+gmin shows that the figure belongs to gmin and not to the circuit.
+
+| gmin (S) | p-well (V) | x (V) | bottom plate (V) | vout (V) |
+|---|---|---|---|---|
+| 1e-12 | 0.8904 | 0.4254 | 0.6675 | 0.8904 |
+| 1e-15 | 0.2347 | 0.0809 | 0.1133 | 0.1620 |
+| 1e-18 | 0.0346 | 0.0325 | 0.0521 | 0.0994 |
+
+The bench therefore runs with gmin at 1e-15 S. These operating points ran
+on the schematic of attempt 3 of doc/attempts.md, in a scratch copy.
 
 The time of one run is in doc/budget.md.
 
