@@ -220,6 +220,7 @@ def test_gate_that_stays_above_vin_plus_one_volt_fails(tmp_path, capsys, bottom,
         assert code == 1
         assert err.startswith(f"turnoff: edge at {FIRST_FALL_NS + PERIOD_NS:.3f} ns: "
                               "the gate above vin does not fall through 1 V")
+        assert "--span" not in err
 
 
 def test_slow_well_does_not_stop_the_measurement(tmp_path, capsys):
