@@ -96,16 +96,16 @@ def nearest(instants, edge):
     return float(instants[np.argmin(np.abs(np.asarray(instants) - edge))])
 
 
-def first_fall(time, values, level, after, what):
+def first_fall(time, values, level, after, what, hint="; widen --span"):
     """Return the first instant later than after at which values fall through level.
 
-    Raises ValueError naming what when they do not fall through it within time.
+    Raises ValueError naming what when they do not fall through it within
+    time, followed by hint, the advice to the user of this command.
     """
     _, falls = crossings(time, values, level)
     later = falls[falls > after]
     if not later.size:
-        raise ValueError(f"{what} does not fall through {level:.3g} V within the window; "
-                         f"widen --span")
+        raise ValueError(f"{what} does not fall through {level:.3g} V within the window{hint}")
     return float(later[0])
 
 
@@ -116,8 +116,11 @@ def check_vectors(waves, names):
         raise ValueError(f"the raw file has no vector {', '.join(missing)}")
 
 
-def trk_instants(cuts, edge, start, stop):
-    """Return the trk fall nearest to edge and the last instant before it at 90 % of trk's level."""
+def trk_instants(cuts, edge, start, stop, hint="; move --edge later or widen --span"):
+    """Return the trk fall nearest to edge and the last instant before it at 90 % of trk's level.
+
+    hint follows the message when trk starts to fall before the window.
+    """
     time = cuts["time"]
     high = float(cuts[TRK].max())
     falls = crossings(time, cuts[TRK], high / 2)[1] if high > 0 else np.array([])
@@ -127,7 +130,7 @@ def trk_instants(cuts, edge, start, stop):
     _, starts = crossings(time, cuts[TRK], UPPER * high)
     starts = starts[starts <= trk_fall]
     if not starts.size:
-        raise ValueError("trk starts to fall before the window; move --edge later or widen --span")
+        raise ValueError(f"trk starts to fall before the window{hint}")
     return trk_fall, float(starts[-1])
 
 
@@ -135,14 +138,15 @@ def turn_off(waves, edge, span):
     """Return the trk fall nearest to edge and the gate's fall through vin plus the overdrive.
 
     Both are in seconds. Only time, the gate, vin and trk are read, so the
-    well may fall as slowly as it likes.
+    well may fall as slowly as it likes. Its errors carry no advice on this
+    module's command options, since other commands call it.
     """
     check_vectors(waves, TURN_OFF_VECTORS)
     start, stop = window(waves["time"], edge, span)
     cuts = windowed(waves, start, stop, TURN_OFF_VECTORS)
-    trk_fall, before = trk_instants(cuts, edge, start, stop)
+    trk_fall, before = trk_instants(cuts, edge, start, stop, hint="")
     gate_off = first_fall(cuts["time"], cuts[GATE] - cuts[VIN], OVERDRIVE_VOLTS, before,
-                          "the gate above vin")
+                          "the gate above vin", hint="")
     return trk_fall, gate_off
 
 

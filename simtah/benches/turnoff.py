@@ -43,9 +43,7 @@ def delays(waves, falls):
         try:
             trk_fall, gate_off = edge_plot.turn_off(waves, fall, SPAN)
         except ValueError as error:
-            # Drop edge_plot's hint about its --span option, which this command lacks
-            reason = str(error).split("; ")[0]
-            raise ValueError(f"edge at {fall * 1e9:.3f} ns: {reason}") from error
+            raise ValueError(f"edge at {fall * 1e9:.3f} ns: {error}") from error
         inputs.append(float(np.interp(fall, waves["time"], waves[edge_plot.VIN])))
         delays_ps.append((gate_off - trk_fall) * 1e12)
     return np.array(inputs), np.array(delays_ps)
