@@ -6,7 +6,7 @@ PYTHON := $(VENV)/bin/python
 GDS := build/gds
 CLOCK := build/clock
 
-.PHONY: all venv layouts clock clock-test signoff test clean
+.PHONY: all venv layouts clock clock-test signoff test clean stand-ins probe-stand-ins
 
 all: layouts clock signoff
 
@@ -45,6 +45,21 @@ clock-test: $(CLOCK)/tah_clock_tb.vvp
 # Whole sign-off run; a last line of SIGNOFF PASS is the only sign-off
 signoff: layouts clock
 	signoff run signoff/tah.toml
+
+# Probe copy of the schematics with the layout's stand-in capacitors
+STAND_INS := build/stand_ins
+
+stand-ins: venv
+	$(PYTHON) -m simtah.benches.stand_ins $(STAND_INS)
+
+# soa at every point and the noise-free fft deck at its worst points, on the
+# probe copy. Outside make test.
+probe-stand-ins: stand-ins clock
+	signoff sim signoff/tah.toml soa --schematic -D schematics=$(STAND_INS) -j 8 \
+		--out build/signoff/stand_ins_soa
+	signoff sim signoff/tah.toml fft --schematic -D schematics=$(STAND_INS) \
+		-D fft_deck=fft_full_quiet --corner ss_rc_low,ss --at temp=-40,125 -j 4 \
+		--out build/signoff/stand_ins_fft
 
 test: venv
 	@echo "== pytest"

@@ -4,18 +4,22 @@ Design review table
 The architecture of the track-and-hold went through a design review of three
 side-by-side readings, a second review of the plan, a reading of the changed
 plan with a trial of the switch at all nine points, and a reading of the
-switched-body switch with short probes. Probes of the landed schematic
-switch and a fourth reading of the plan followed. Each finding has an
-identifier from DR-1 to DR-38. The design of the schematic-level switch added the findings
-SD-1 to SD-10 from its sizing runs, ngspice runs of exploration decks that the repository does not keep, outside
-CI at the 9 points of the specification, and the redesign of its precharge
-added SD-11 to SD-13 from the attempts in doc/attempts.md. This table gives one row
-for each, with the case that fails, its severity, the fix in the plan or the
-reason for none, and the test or run that covers it with its status.
+switched-body switch with short probes. Probes of the landed schematic switch
+and a fourth reading of the plan followed. A fifth reading came after the
+precharge redesign, with a probe of the landed precharge at held-out points
+and a probe with the layout's loads stood in. Two readings of the NMOS
+precharge that replaced the floating-well precharge followed. Each finding
+has an identifier from DR-1 to DR-60. The design of the schematic-level switch
+added the findings SD-1 to SD-10 from its sizing runs, ngspice runs of
+exploration decks that the repository does not keep, outside CI at the 9
+points of tt, ss and ff, and the redesign of its precharge added SD-11 to
+SD-13 from the attempts in doc/attempts.md. This table gives one row for each,
+with the case that fails, its severity, the fix in the plan or the reason for
+none, and the test or run that covers it with its status.
 
 A step is a step of the architecture's order of work. "Open" means that the
 covering part has not landed yet, so the case stands in the reason of a row
-of ``signoff/pending`` or waits for the named step.
+of ``signoff/pending`` or waits for the named step or issue.
 
 Severity
    high
@@ -433,6 +437,272 @@ Severity
        2.65 V, and the soa bench agrees within 0.3 ps (doc/fft.md). The Ron
        part of the budget waits for the bandwidth bench. Done for the
        turn-off.
+   * - DR-39
+     - junction_bias was held only at the three named corners. At ss with
+       resistors and capacitors low and -40 C the soa bench gave 0.4017 V
+       at XWV during the supply ramp, and 0.4296 V with a 10 ns ramp. The
+       first rise of offd pulls the bottom plate to vss while the boost
+       capacitor is empty, and the top plate drags nwell down with it.
+     - high
+     - The locked specification gains the corner ss_rc_low, so every row
+       holds at twelve points. The precharge holds junction_bias at 0.35 V
+       or less at every point with the stand-ins. doc/soa.md records the
+       soa bench with ramps of 10 ns, 1 us and 20 us at the worst point,
+       and the datasheet states the fastest ramp at which junction_bias
+       holds, with 10 ns as the aim.
+     - STATUS-FROM-LEAD
+   * - DR-40
+     - The power-up analysis left out the junction of the precharge n-well
+       to the substrate, about 20 fF to vss once extracted. No device
+       conducts during the ramp, so nwell follows a divider toward half of
+       vdd and forward-biases its vdd and top-plate diffusions by an
+       estimated 0.5 to 0.7 V. The schematic has no such capacitance.
+     - high
+     - The NMOS precharge removes the floating n-well that this concerns
+       (DR-46). The stand-in probe with the NMOS precharge's own loads
+       replaces the sizing against that n-well and its area budget. It
+       gives every n-well of the switch not tied to vdd 120 aF per um2 of
+       its drawn area to vss, and soa runs on it at the worst points.
+     - STATUS-FROM-LEAD
+   * - DR-41
+     - The boost capacitor was sized on a schematic without the layout's
+       load on nwell and the top plate. nwell follows the top plate in
+       track, so every fF to a fixed net costs sfdr. The n-well junctions,
+       the wiring and a vss shield over the boost capacitor would bring the
+       worst point near or below 76 dB.
+     - high
+     - The NMOS precharge removes the floating n-well that this concerns
+       (DR-46). The stand-in probe with the NMOS precharge's own loads
+       replaces the 30 fF budget on nwell, and the boost capacitor is swept
+       with the top plate's budgeted load (DR-52). Its top plate carries
+       no vss shield.
+     - STATUS-FROM-LEAD
+   * - DR-42
+     - At twelve points the CI count did not fit the plan's bound. About 18
+       minutes on 2 cores at schematic speed left room in the 30-minute
+       slot for the extracted run only below a time ratio of about 1.6, and
+       with the sfdr twin only below about 1.2.
+     - medium
+     - The budget is written from measured times. The extracted netlist's
+       time ratio to the schematic is budgeted at 1.5 and measured on the
+       extracted ``tah_switch``, and the mismatch twins run in the study
+       from the start. Past a ratio of 1.5 the cuts are fewer fft warm-up
+       samples, then a 64-sample CI fft record, then one soa event of each
+       kind, each with its measured saving in doc/budget.md.
+     - STATUS-FROM-LEAD
+   * - DR-43
+     - The new corner could not land on the pending list as it stood.
+       junction_bias had been narrowed to ``tah:spec:junction_bias``, which
+       leaves its schematic item failing at ss_rc_low, and the
+       boost_cap_tenth_junction fault fails when its row misses without
+       it.
+     - medium
+     - Two locked pending rows, ``tah:spec:junction_bias*`` with the new
+       reason and ``tah:faults:boost_cap_tenth_junction``, go into the
+       project's list with the lock copy. The fault entry retires with the
+       floating-well precharge (DR-50).
+     - STATUS-FROM-LEAD
+   * - DR-44
+     - Slowing the bottom plate's release would break the hld precharge,
+       which starts one tick after trk falls whether or not the bottom
+       plate is down. At ss and -40 C with vin at 2.65 V a release slower
+       than 6.25 ns leaves the precharge PMOS 0.9 V past its gate limit
+       while it drains the boost capacitor.
+     - high
+     - The bottom plate's release is not slowed. The precharge, on hld and
+       while ben is low, starts only once the bottom plate is down (DR-35),
+       and the NMOS precharge leaves no n-well to hold against the coupling
+       (DR-46).
+     - STATUS-FROM-LEAD
+   * - DR-45
+     - One trnoise draw moves sfdr by up to 7.6 dB, so the CI fft deck
+       cannot show a wiring slip of a few dB in the split of the switch
+       schematic into region cells.
+     - medium
+     - The noise-free full-length fft deck and the soa bench confirm the
+       split, every figure equal to its printed digits at the worst points.
+     - The noise-free full-length fft deck and the soa bench on the split
+       schematic at the worst points. Open (step 6).
+   * - DR-46
+     - A floating n-well that must hold vdd before any device conducts
+       cannot also follow the top plate. With 24 fF from the precharge
+       n-well and 6 fF from the top plate to vss in a probe copy, forward_v
+       reached 0.9528 V at ss_rc_low and -40 C, and sfdr fell to 75.58 dB
+       at ss_rc_low and 125 C. The best of fourteen sizings held 0.344 V
+       but gave sfdr 75.99 dB, a soa margin of 0.457 V and 2607 um2 of MIM.
+     - high
+     - The top plate is precharged by an NMOS with its body at vss, drain
+       at vdd and source on the top plate, whose gate pg never rises above
+       5.0 V. No n-well follows the top plate except that of the top-plate
+       switch, which holds no vdd diffusion. Stand-ins for the extracted
+       junctions stay in a committed probe patch, and junction_bias
+       (0.35 V) and sfdr (76 dB) hold with them at the worst points.
+     - STATUS-FROM-LEAD
+   * - DR-47
+     - Nothing set the DC level of the precharge gate pg. With a kick
+       capacitor and a clamp to vdd only, about 0.1 nA of clamp drain
+       leakage at 125 C takes pg's low level to -0.4 V in about 3 ms. The
+       clamp drain is then forward-biased in every track phase while the
+       boost collapses, and no bench runs long enough to see it.
+     - high
+     - pg is one node of a cross-coupled NMOS pair from vdd with its twin
+       kicked on the opposite edge, so a conducting device sets each node.
+       Every device on pg and its twin has its body at vss.
+     - STATUS-FROM-LEAD
+   * - DR-48
+     - The precharge gate's window at ss and -40 C is about 0.24 V. The
+       clamp starts near 4.76 V there at L 0.5 um, and a 10 um clamp that
+       sinks the kick's charge in a logic-speed edge lets pg peak near
+       5.0 V. At L 1 um the clamp alone sits near 4.99 V.
+     - high
+     - The precharge device and the clamps have L 0.5 um, and starved
+       drivers give the kicks edges of about 2 ns or slower. pg and its
+       twin stay at most 5.0 V above vss at every point, with a soa
+       margin_v of at least 0.2 V as the aim (DR-55).
+     - STATUS-FROM-LEAD
+   * - DR-49
+     - The first track phase after a restart could find no fresh kick. ben
+       and hld rose on the same clock edge, so a kick node formed from hld
+       or ben low stayed high through the change and pg was never lifted.
+       That track phase ran with a boost near 2 V, hidden by the fft
+       bench's 8 warm-up samples.
+     - medium
+     - The kick node falls when ben rises and rises only with the first
+       hld. The clock gives hld one tick after ben, which the Icarus bench
+       checks (``make clock-test``), and the soa bench prints the boost at
+       the first track phase after each restart.
+     - STATUS-FROM-LEAD
+   * - DR-50
+     - With no PMOS diffusion on the top plate, a tenth-size boost
+       capacitor dips the top plate to about 2 V and forward-biases
+       nothing. boost_cap_tenth_junction could then never be caught, and
+       its locked pending row would never clear.
+     - medium
+     - The entry retires with the floating-well precharge it guarded, and
+       its pending row is dropped, since the NMOS precharge leaves no
+       junction for the patch to forward-bias. boost_cap_tenth stays on
+       sfdr, re-measured at every point with the re-swept boost capacitor
+       to miss by the four standard deviations of DR-37. The CI count loses
+       its 12 soa runs.
+     - STATUS-FROM-LEAD
+   * - DR-51
+     - The on-resistance budget assumed a top plate at vdd. The NMOS
+       precharge leaves the top plate about 0.1 V short at 125 C, and up to
+       0.3 V where the kick falls short. That raises the switch's
+       on-resistance by 5 to 12 percent at ss, 125 C and cap high, while
+       the budget sits 0.3 percent from the bandwidth row.
+     - high
+     - The design states the top-plate level at every point. The 331 ohm
+       budget is taken with the boost that the NMOS precharge reaches at
+       ss, cap high and the top of the range, at 125 C and at -40 C
+       (DR-58).
+     - STATUS-FROM-LEAD
+   * - DR-52
+     - A 15 fF budget on the top plate was full before any wiring. A
+       precharge device of about 10 um brings about 5 fF of source junction
+       and 2.8 fF of overlap to pg, and the top-plate switch's n-well 3 to
+       5 fF, before 6 fF of wiring.
+     - medium
+     - The budget is the precharge device's source junction and overlap and
+       the top-plate switch's n-well at their drawn sizes, plus 6 fF of
+       wiring, about 20 fF in all. It is set from the sized devices before
+       the boost capacitor is swept with it.
+     - STATUS-FROM-LEAD
+   * - DR-53
+     - The stand-ins left out pg. pg's peak and the top plate's level
+       depend on the kick capacitor's lower plate to the substrate and on
+       pg's wiring, so a probe without them can pass while the extracted pg
+       exceeds 5.0 V or falls short.
+     - medium
+     - The probe copy carries a budgeted capacitance from pg to vss, and no
+       routing runs under the kick capacitor. The soa probe runs at ss and
+       -40 C with and without it.
+     - STATUS-FROM-LEAD
+   * - DR-54
+     - A full-vdd NMOS precharge leaves almost no gate-oxide margin. A probe
+       with a clamped cross-coupled booster held junction_bias at 0.3437 V
+       and sfdr at 79.19 dB at ss_rc_low and 125 C with the stand-ins. Its
+       booster's gates must reach about 4.73 V at ss and -40 C to conduct,
+       so margin_v was 0.087 V with the stand-ins and 0.061 V without. A
+       kick sized to keep pg below 4.9 V unclamped left the booster unable
+       to start at ss_rc_low and -40 C.
+     - high
+     - The margin comes from the size of the kick and not from a lower rest
+       level (DR-55). The datasheet states the start-up after power-up as a
+       time and a sample count.
+     - STATUS-FROM-LEAD
+   * - DR-55
+     - The booster's rest level is not a free choice. A node that an NMOS
+       from vdd restores either sits at vdd or climbs there on subthreshold
+       current, so in steady sampling every node rests at vdd and the kick
+       alone sets the margin. A kick short of the conduction level, 1.18 V
+       at ss_rc_low and -40 C against 1.43 V needed, gives a start of 0.1
+       to 1 ms instead of a lower level.
+     - medium
+     - Rest at vdd is the design point. The kick is the one knob and is a
+       ratio of MIMs, so that the 19 percent spread of the MIM between cap
+       corners cancels. The aim is a soa margin_v of at least 0.2 V at
+       every point with the booster at full swing within three hold phases,
+       and a design with more margin and a slower start states its start-up
+       time.
+     - STATUS-FROM-LEAD
+   * - DR-56
+     - Benches could record while the boost still climbs. At ss_rc_low and
+       -40 C with a short kick the top plate rises about 0.3 V over the CI
+       record, and the pedestal ramps by 3 to 5 mV, which alone puts -56 to
+       -60 dBc into bin 1. The bw bench would freeze the top plate near
+       2.4 V.
+     - high
+     - The start-up is measured once outside CI at ss_rc_low and -40 C in a
+       transient of at least 2 ms, until the top plate is within 10 mV of
+       its final level, and the datasheet states it. Every bench records
+       after it, by a warm-up that long or from the steady state set by .ic
+       on pg and its twin, both labelled in the top cell. The soa bench
+       judges both starts, from the steady state and from the floors.
+     - The 2 ms start-up run at ss_rc_low and -40 C, and the soa bench's
+       start from the floors. Open (issue 31).
+   * - DR-57
+     - A long stop or reset lets the kicked node droop and the pair
+       collapse. While ben is low no device holds the kicked node, and at
+       125 C about 50 pA of junction leakage releases its twin within about
+       3 ms. Both sink toward vss, and at the restart the falling kick
+       forward-biases their n+ by 0.4 to 0.5 V, with a boost near 2 V for
+       the first samples.
+     - high
+     - Each node of the pair has a floor, a small long-L NMOS from vdd with
+       its gate at vdd and its body at vss, so a drooping node stops near
+       vdd less a threshold. A soa case restarts from the floors, and the
+       datasheet states the sample count after a long stop.
+     - The floors are built now with the NMOS precharge (issue 30). The
+       long-stop case, the soa restart from the floors and the sample count
+       after a long stop. Open (issue 31).
+   * - DR-58
+     - The threshold is about 0.36 V higher at -40 C than at 125 C and the
+       boost about 0.1 V lower there. By hand the on-resistance at ss,
+       -40 C and cap high comes within about 10 percent of that at ss and
+       125 C, and can be the worst.
+     - high
+     - The 331 ohm budget holds at both 125 C and -40 C.
+     - STATUS-FROM-LEAD
+   * - DR-59
+     - The margin aim's reason was not sized. The pair's peak moves about
+       1.4 V per volt of supply, so 0.3 V of margin covers only about 0.2 V
+       of supply, and extraction slows the start rather than using margin.
+     - low
+     - The datasheet states the supply range that the margin covers.
+     - The supply range from the start-up repair (issue 31), stated in the
+       datasheet (step 7). Open.
+   * - DR-60
+     - The nfet_g5v0d10v5 bins of the kit's model meet at 5 um, with vth0
+       0.715 V below and 0.880 V above. A 5.0 um finger that extracts a hair
+       off its drawn width moves the threshold at -40 C by 0.1 to 0.25 V,
+       as much as the whole margin, and LVS with merged devices does not
+       show it.
+     - high
+     - The finger widths of the precharge device and the switch sit inside
+       one bin, never on a bin edge, and the extracted bin is confirmed
+       once.
+     - STATUS-FROM-LEAD
    * - SD-1
      - With a 0.4 pF boost capacitor the top plate fell to 2.1 to 2.5 V
        after each sample, so the precharge PMOS, whose n-well is the top

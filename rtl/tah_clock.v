@@ -24,6 +24,7 @@ module tah_clock (
     wire       boundary;
     wire       ben_next;
     wire       enable;
+    wire       hold_allowed;
 
     // Find the next tick
     assign tick_next = tick + 4'd1;
@@ -36,6 +37,11 @@ module tah_clock (
 
     // Enable the phases of the next tick
     assign enable = run & ben_next;
+
+    // Hold the first hld one tick after ben rises
+    // The bootstrap's kick node falls when ben rises and rises again with
+    // hld, so the first track phase after every start gets a fresh kick.
+    assign hold_allowed = ben;
 
     // Register the clock state
     always @(posedge mclk or negedge rst_n) begin
@@ -50,7 +56,7 @@ module tah_clock (
             tick  <= tick_next;
             stop  <= ~run;
             ben   <= ben_next;
-            hld   <= enable & (tick_next <= HOLD_LAST);
+            hld   <= enable & hold_allowed & (tick_next <= HOLD_LAST);
             trk   <= enable & (tick_next >= TRACK_FIRST)
                             & (tick_next <= TRACK_LAST);
 

@@ -12,6 +12,12 @@ module tah_clock_tb;
     localparam TRACK_TICKS  = 8;
     localparam SAMPLE_TICKS = 16;
 
+    // Ticks from a ben rise to the first hld, and that hld's length
+    // The bootstrap's kick node falls when ben rises and rises with the first
+    // hld, so the first sample after every start has one hld tick fewer.
+    localparam HOLD_DELAY_TICKS = 1;
+    localparam FIRST_HOLD_TICKS = HOLD_TICKS - HOLD_DELAY_TICKS;
+
     // Limit of every wait in ticks
     localparam TIMEOUT_TICKS = 64;
 
@@ -19,6 +25,10 @@ module tah_clock_tb;
     localparam [1:0] NONE  = 2'b00;
     localparam [1:0] HOLD  = 2'b01;
     localparam [1:0] TRACK = 2'b10;
+
+    // States for reset and run low, the start tick first
+    localparam START_STATE = 0;
+    localparam STATES      = 5;
 
     // Ports of the clock generator
     reg         mclk  = 1'b0;
@@ -59,17 +69,26 @@ module tah_clock_tb;
             edges <= edges + 1;
     end
 
-    // Watch every tick for overlaps and missing gaps
+    // Sample run at each rising edge for the watch
+    reg run_sampled = 1'b0;
+    always @(posedge mclk)
+        run_sampled <= run;
+
+    // Watch every tick for overlaps, missing gaps and the first hld
+    // A ben rise followed by an edge that saw run low needs no hld, since the
+    // phases stay low from that edge.
     reg     trk_last = 1'b0;
     reg     hld_last = 1'b0;
     reg     ben_last = 1'b0;
-    integer watched_ticks = 0;
-    integer overlaps      = 0;
-    integer phase_rises   = 0;
-    integer gap_misses    = 0;
-    integer idle_misses   = 0;
-    integer ben_rises     = 0;
-    integer ben_misses    = 0;
+    reg     ben_rose = 1'b0;
+    integer watched_ticks     = 0;
+    integer overlaps          = 0;
+    integer phase_rises       = 0;
+    integer gap_misses        = 0;
+    integer idle_misses       = 0;
+    integer ben_rises         = 0;
+    integer ben_misses        = 0;
+    integer first_hold_misses = 0;
     always @(negedge mclk) begin
         if (rst_n) begin
             watched_ticks = watched_ticks + 1;
@@ -87,12 +106,17 @@ module tah_clock_tb;
                 if (trk || trk_last)
                     gap_misses = gap_misses + 1;
             end
+            if (ben_rose && run_sampled && !(ben && hld && !hld_last && !trk))
+                first_hold_misses = first_hold_misses + 1;
             if (ben && !ben_last) begin
                 ben_rises = ben_rises + 1;
-                if (!hld || trk || edges % SAMPLE_TICKS != 0)
+                if (hld || trk || edges % SAMPLE_TICKS != 0)
                     ben_misses = ben_misses + 1;
+                if (hld && !hld_last)
+                    first_hold_misses = first_hold_misses + 1;
             end
         end
+        ben_rose = rst_n && ben && !ben_last;
         trk_last = trk;
         hld_last = hld;
         ben_last = ben;
@@ -119,8 +143,8 @@ module tah_clock_tb;
         end
     endtask
 
-    // Wait for ben to rise
-    task wait_ben_rise;
+    // Wait for ben to rise with both phases low
+    task find_ben_rise;
         integer waited;
         reg     before;
         begin
@@ -136,7 +160,20 @@ module tah_clock_tb;
             $sformat(message, "ben rises at the next sample boundary, tick %0d after %0d ticks",
                      edges % SAMPLE_TICKS, waited);
             check(edges % SAMPLE_TICKS == 0 && waited < SAMPLE_TICKS, message);
-            check({trk, hld} == HOLD, "first phase after ben rises is hld");
+            check({trk, hld} == NONE, "trk and hld low when ben rises");
+        end
+    endtask
+
+    // Wait for ben to rise and then the first hld
+    task wait_ben_rise;
+        reg [1:0] phases_at_rise;
+        begin
+            find_ben_rise;
+            phases_at_rise = {trk, hld};
+            wait_ticks(HOLD_DELAY_TICKS);
+            $sformat(message, "hld rises %0d tick after ben, trk and hld went from %b to %b, ben %0d",
+                     HOLD_DELAY_TICKS, phases_at_rise, {trk, hld}, ben);
+            check(phases_at_rise == NONE && {trk, hld} == HOLD && ben, message);
         end
     endtask
 
@@ -161,13 +198,13 @@ module tah_clock_tb;
     endtask
 
     // Check one sample from its first hld tick
-    task check_sample;
+    task check_sample(input integer hold_ticks);
         integer    length;
         reg [11:0] first_count;
         begin
             first_count = count;
             measure(HOLD, length);
-            check_length(length, HOLD_TICKS, "hld");
+            check_length(length, hold_ticks, "hld");
             measure(NONE, length);
             check_length(length, GAP_TICKS, "first gap");
             measure(TRACK, length);
@@ -179,8 +216,8 @@ module tah_clock_tb;
         end
     endtask
 
-    // Reset and start with run high
-    task start;
+    // Reset and release with run high
+    task release_reset;
         begin
             @(negedge mclk);
             rst_n = 1'b0;
@@ -188,6 +225,13 @@ module tah_clock_tb;
             wait_ticks(2);
             rst_n = 1'b1;
             run   = 1'b1;
+        end
+    endtask
+
+    // Reset and start up to the first hld
+    task start;
+        begin
+            release_reset;
             wait_ben_rise;
         end
     endtask
@@ -195,19 +239,20 @@ module tah_clock_tb;
     // Name a state
     function [8*10-1:0] state_name(input integer state);
         case (state)
-            0:       state_name = "hld";
-            1:       state_name = "first gap";
-            2:       state_name = "trk";
+            0:       state_name = "start tick";
+            1:       state_name = "hld";
+            2:       state_name = "first gap";
+            3:       state_name = "trk";
             default: state_name = "second gap";
         endcase
     endfunction
 
-    // Place a state in ticks after hld rises
+    // Place a state in ticks after the sample boundary
     function integer state_tick(input integer state);
         case (state)
-            0:       state_tick = 2;
-            1:       state_tick = HOLD_TICKS;
-            2:       state_tick = HOLD_TICKS + GAP_TICKS + 3;
+            1:       state_tick = 2;
+            2:       state_tick = HOLD_TICKS;
+            3:       state_tick = HOLD_TICKS + GAP_TICKS + 3;
             default: state_tick = SAMPLE_TICKS - 1;
         endcase
     endfunction
@@ -215,19 +260,30 @@ module tah_clock_tb;
     // Give the phases of a state
     function [1:0] state_phases(input integer state);
         case (state)
-            0:       state_phases = HOLD;
-            2:       state_phases = TRACK;
+            1:       state_phases = HOLD;
+            3:       state_phases = TRACK;
             default: state_phases = NONE;
         endcase
     endfunction
 
-    // Run three samples and stop in a state
+    // Stop in a state
+    // The start tick is the one between the ben rise and the first hld.
+    // Every other state is entered after three samples, counting from the
+    // first hld, which comes one tick after the boundary.
     task enter_state(input integer state);
+        reg [11:0] expected_count;
         begin
-            start;
-            wait_ticks(3 * SAMPLE_TICKS + state_tick(state));
+            if (state == START_STATE) begin
+                release_reset;
+                find_ben_rise;
+                expected_count = 12'd0;
+            end else begin
+                start;
+                wait_ticks(3 * SAMPLE_TICKS + state_tick(state) - HOLD_DELAY_TICKS);
+                expected_count = 12'd3;
+            end
             $sformat(message, "outputs in %0s before the change", state_name(state));
-            check(ben && {trk, hld} == state_phases(state) && count == 12'd3, message);
+            check(ben && {trk, hld} == state_phases(state) && count == expected_count, message);
         end
     endtask
 
@@ -280,8 +336,8 @@ module tah_clock_tb;
             // Restart with hld first
             run = 1'b1;
             wait_ben_rise;
-            check_sample;
-            check_sample;
+            check_sample(FIRST_HOLD_TICKS);
+            check_sample(HOLD_TICKS);
         end
     endtask
 
@@ -308,23 +364,24 @@ module tah_clock_tb;
         $display("checking phase order and ticks");
         run = 1'b1;
         wait_ben_rise;
-        check(count == 12'd0, "count 0 when ben first rises");
-        repeat (8) check_sample;
+        check(count == 12'd0, "count 0 at the first hld");
+        check_sample(FIRST_HOLD_TICKS);
+        repeat (7) check_sample(HOLD_TICKS);
 
         // Check the counter wrap
         $display("checking counter wrap");
         wait_ticks((4095 - 8) * SAMPLE_TICKS);
         $sformat(message, "count 4095 before the wrap, read %0d", count);
         check(count == 12'd4095, message);
-        check_sample;
+        check_sample(HOLD_TICKS);
         check(count == 12'd0, "count wraps to 0");
 
         // Check reset in every state
-        for (state = 0; state < 4; state = state + 1)
+        for (state = 0; state < STATES; state = state + 1)
             check_reset_in(state);
 
         // Check run low in every state
-        for (state = 0; state < 4; state = state + 1)
+        for (state = 0; state < STATES; state = state + 1)
             check_run_low_in(state);
 
         // Check what the watch saw
@@ -335,9 +392,12 @@ module tah_clock_tb;
         check(gap_misses == 0 && phase_rises > 0, message);
         $sformat(message, "phase high with ben low in %0d ticks", idle_misses);
         check(idle_misses == 0, message);
-        $sformat(message, "%0d of %0d ben rises off a boundary or without hld",
+        $sformat(message, "%0d of %0d ben rises off a boundary or with a phase high",
                  ben_misses, ben_rises);
         check(ben_misses == 0 && ben_rises > 0, message);
+        $sformat(message, "%0d hld rises with a ben rise or missing one tick after it, %0d ben rises",
+                 first_hold_misses, ben_rises);
+        check(first_hold_misses == 0, message);
 
         $display("tah_clock_tb: %0d passed, %0d failed", passed, failed);
         if (failed != 0)

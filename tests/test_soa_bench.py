@@ -1,5 +1,7 @@
 """soa bench command tests."""
 
+import re
+
 import numpy as np
 import pytest
 
@@ -15,6 +17,10 @@ EDGE_SHIFT = -0.2
 # Least distance of a pin edge from a master clock edge, in ns
 CLEARANCE = 0.5
 
+# Kick of the synthetic booster and boost of the synthetic switch gate, in V
+KICK = 1.45
+BOOST = 3.0
+
 
 def value_at(points, instant):
     """Return a pin's pwl value at instant in ns."""
@@ -27,7 +33,8 @@ def clock_changes():
     """Return (ns, trk, hld, ben) at each change, from a model of rtl/tah_clock.v.
 
     The model steps the registers at each master clock edge and clears them
-    when reset falls, as the RTL does.
+    when reset falls, as the RTL does. hld rises only at an edge that finds
+    ben already high, so after a restart it comes one tick after ben.
     """
     points = soa.pin_points()
     stop = soa.stop_time()
@@ -44,10 +51,11 @@ def clock_changes():
             run = value_at(points["run_a"], instant) > VDD / 2
             ben_next = (not stopping) if ben else (run and tick == 15)
             enable = run and ben_next
+            hold_allowed = ben
             tick = (tick + 1) % 16
             stopping = not run
             ben = int(ben_next)
-            hld = int(enable and tick <= 5)
+            hld = int(enable and hold_allowed and tick <= 5)
             trk = int(enable and 7 <= tick <= 14)
         if (trk, hld, ben) != changes[-1][1:]:
             changes.append((instant, trk, hld, ben))
@@ -68,6 +76,43 @@ def model_nodes(step=0.25):
     return nodes
 
 
+def model_track_phases():
+    """Return (rise, fall) in ns of each track phase of the model."""
+    changes = clock_changes()
+    rises = [instant for (instant, trk, _, _), (_, before, _, _) in zip(changes[1:], changes) if trk and not before]
+    falls = [instant for (instant, trk, _, _), (_, before, _, _) in zip(changes[1:], changes) if before and not trk]
+    return list(zip(rises, falls))
+
+
+def booster_nodes(step=0.25):
+    """Return the model's waves with the precharge gate, its twin and the switch gate added.
+
+    pg is kicked by KICK above vdd while hld is high and pgb while ben is
+    high and hld low. The switch gate sits BOOST above vin in every track
+    phase and at 0 V elsewhere.
+    """
+    nodes = model_nodes(step)
+    hold = nodes["hld"] > VDD / 2
+    nodes[soa.PRECHARGE_GATE] = VDD + KICK * hold
+    nodes[soa.PRECHARGE_TWIN] = VDD + KICK * ((nodes["ben"] > VDD / 2) & ~hold)
+    nodes[soa.SWITCH_GATE] = np.where(nodes["trk"] > VDD / 2, nodes["vin"] + BOOST, 0.0)
+    return nodes
+
+
+def figure(lines, name):
+    """Return the value of one printed figure."""
+    found = [float(line.split("=")[1]) for line in lines if line.startswith(f"{name} = ")]
+    assert len(found) == 1, f"{name} printed {len(found)} times"
+    return found[0]
+
+
+def printed(nodes):
+    """Return the booster's printed lines for nodes, showing them as the test runs."""
+    figure_lines, notes = soa.booster_lines(nodes, VDD)
+    print("\n".join(figure_lines + notes))
+    return figure_lines + notes
+
+
 # Event table
 
 def test_model_puts_trk_falls_where_the_fft_bench_has_them():
@@ -75,6 +120,22 @@ def test_model_puts_trk_falls_where_the_fft_bench_has_them():
     falls = [instant for (instant, trk, _, _), (_, before, _, _) in zip(clock_changes()[1:], clock_changes())
              if before == 1 and trk == 0]
     assert falls[0] == pytest.approx(1399.8)
+
+
+def test_model_holds_one_tick_after_ben_rises():
+    changes = clock_changes()
+    rises = {pin: [instant for (instant, *now), (_, *before) in zip(changes[1:], changes)
+                   if now[column] and not before[column]] for column, pin in enumerate(("trk", "hld", "ben"))}
+    falls = [instant for (instant, _, hld, _), (_, _, before, _) in zip(changes[1:], changes) if before and not hld]
+    for restart in [soa.boundary(0)] + [event.resume for event in soa.EVENTS]:
+        ben = min(instant for instant in rises["ben"] if instant >= restart - TICK)
+        hld = min(instant for instant in rises["hld"] if instant >= ben)
+        end = min(instant for instant in falls if instant > hld)
+        print(f"restart at {restart:.2f} ns, hld from {hld - ben:.2f} to {end - ben:.2f} ns after ben")
+        assert (ben, hld - ben, end - ben) == pytest.approx((restart, TICK, 6 * TICK))
+    print("hld of a later sample from its boundary")
+    assert soa.boundary(1) in rises["hld"]
+    assert min(instant for instant in falls if instant > soa.boundary(1)) == pytest.approx(soa.boundary(1) + 6 * TICK)
 
 
 def test_pin_edges_sit_between_master_clock_edges():
@@ -157,6 +218,110 @@ def test_waveform_without_a_pin_fails():
     print("waveform without hld")
     with pytest.raises(ValueError, match="the waveform has no hld"):
         soa.check_events(nodes, VDD)
+
+
+# Booster peaks and boost on the model's waves
+
+def test_model_booster_figures():
+    print("booster figures of the model's waves")
+    lines = printed(booster_nodes())
+    assert figure(lines, "pg_peak_v") == pytest.approx(VDD + KICK)
+    assert figure(lines, "pgb_peak_v") == pytest.approx(VDD + KICK)
+    assert figure(lines, "boost_steady_v") == pytest.approx(BOOST)
+    assert figure(lines, "boost_first_v") == pytest.approx(BOOST)
+    assert sum(line.startswith("note: first track after ") for line in lines) == len(soa.EVENTS) + 1
+    assert "note: first track after power-up, boost 3.0000 V at 1.398875 us" in lines
+
+
+@pytest.mark.parametrize("pg, pgb", [(4.90, 4.80), (4.80, 4.90)], ids=["pg larger", "pgb larger"])
+def test_peaks_of_pg_and_pgb(pg, pgb):
+    nodes = booster_nodes()
+    print(f"pg peaking at {pg} V at 2 us, pgb at {pgb} V at 3 us")
+    nodes[soa.PRECHARGE_GATE][np.argmin(np.abs(nodes["time"] - 2e-6))] = pg
+    nodes[soa.PRECHARGE_TWIN][np.argmin(np.abs(nodes["time"] - 3e-6))] = pgb
+    lines = printed(nodes)
+    assert figure(lines, "pg_peak_v") == pytest.approx(pg)
+    assert figure(lines, "pgb_peak_v") == pytest.approx(pgb)
+    assert f"note: pg peak {pg:.4f} V at 2.000000 us" in lines
+    assert f"note: pgb peak {pgb:.4f} V at 3.000000 us" in lines
+
+
+@pytest.mark.parametrize("power_up, last", [(2.1, 2.4), (2.4, 2.1)], ids=["power-up least", "last restart least"])
+def test_least_first_track_boost(power_up, last):
+    nodes = booster_nodes()
+    phases = model_track_phases()
+    event = soa.EVENTS[-1]
+    print(f"boost {power_up} V after power-up and {last} V after {event.name}")
+    for start, value in ((soa.boundary(0), power_up), (event.resume, last)):
+        rise, fall = next(phase for phase in phases if phase[0] >= start)
+        inside = (nodes["time"] >= rise * 1e-9) & (nodes["time"] < fall * 1e-9)
+        nodes[soa.SWITCH_GATE][inside] = nodes["vin"][inside] + value
+    lines = printed(nodes)
+    assert figure(lines, "boost_first_v") == pytest.approx(2.1)
+    assert figure(lines, "boost_steady_v") == pytest.approx(BOOST)
+    assert any(line.startswith(f"note: first track after power-up, boost {power_up:.4f} V") for line in lines)
+    assert any(line.startswith(f"note: first track after {event.name}, boost {last:.4f} V") for line in lines)
+
+
+@pytest.mark.parametrize("offset, expected", [(-0.03, BOOST + 0.5), (0.03, BOOST)],
+                         ids=["step before the sample", "step after the sample"])
+def test_boost_sample_point(offset, expected):
+    nodes = booster_nodes(step=0.01)
+    fall = [fall for _, fall in model_track_phases() if fall <= soa.EVENTS[0].time][-1]
+    step = fall - soa.BOOST_LEAD + offset
+    print(f"gate 0.5 V higher from {step:.2f} ns to the trk fall at {fall:.2f} ns")
+    later = (nodes["time"] >= step * 1e-9) & (nodes["time"] < fall * 1e-9)
+    nodes[soa.SWITCH_GATE][later] += 0.5
+    assert figure(printed(nodes), "boost_steady_v") == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("net", [soa.PRECHARGE_GATE, soa.PRECHARGE_TWIN, soa.SWITCH_GATE])
+def test_missing_booster_wave_fails(net):
+    nodes = booster_nodes()
+    del nodes[net]
+    print(f"waveform without {net}")
+    with pytest.raises(ValueError, match=re.escape(f"no voltage of net '{net}'")):
+        soa.booster_lines(nodes, VDD)
+
+
+def test_booster_wave_that_is_not_a_number_fails():
+    nodes = booster_nodes()
+    nodes[soa.SWITCH_GATE][1000] = np.nan
+    print("switch gate with one point not a number")
+    with pytest.raises(ValueError, match="not a number"):
+        soa.booster_lines(nodes, VDD)
+
+
+@pytest.mark.parametrize("index", [4, len(soa.EVENTS) - 1], ids=["before the next event", "before the end"])
+def test_restart_without_a_track_phase_fails(index):
+    nodes = booster_nodes()
+    event = soa.EVENTS[index]
+    end = soa.EVENTS[index + 1].time if index + 1 < len(soa.EVENTS) else soa.stop_time()
+    print(f"trk held low from the restart after {event.name} to {end:.2f} ns")
+    nodes["trk"][(nodes["time"] >= event.resume * 1e-9) & (nodes["time"] <= end * 1e-9)] = 0.0
+    with pytest.raises(ValueError, match=f"no whole track phase follows {re.escape(event.name)}"):
+        soa.booster_lines(nodes, VDD)
+
+
+@pytest.mark.parametrize("length, fails", [(0.9, True), (1.1, False)], ids=["0.9 ns", "1.1 ns"])
+def test_track_phase_shorter_than_the_boost_lead_fails(length, fails):
+    nodes = booster_nodes(step=0.01)
+    rise, fall = [phase for phase in model_track_phases() if phase[1] <= soa.EVENTS[0].time][-1]
+    print(f"last track phase before the first event cut to {length} ns")
+    nodes["trk"][(nodes["time"] >= (rise + length) * 1e-9) & (nodes["time"] <= fall * 1e-9)] = 0.0
+    if fails:
+        with pytest.raises(ValueError, match="less than the boost's 1.0 ns lead"):
+            soa.booster_lines(nodes, VDD)
+    else:
+        assert figure(printed(nodes), "boost_steady_v") == pytest.approx(BOOST)
+
+
+def test_no_track_phase_before_the_first_event_fails():
+    nodes = booster_nodes()
+    print("trk held low until the first event")
+    nodes["trk"][nodes["time"] <= soa.EVENTS[0].time * 1e-9] = 0.0
+    with pytest.raises(ValueError, match="no whole track phase ends before the first event"):
+        soa.booster_lines(nodes, VDD)
 
 
 # Command
@@ -262,3 +427,23 @@ def test_ngspice_failure_is_reported(tmp_path, control, message):
     (tmp_path / soa.DECK).write_text(f"failing deck\nr1 a 0 1k\nv1 a 0 1\n.control\nop\n{control}\n.endc\n.end\n")
     with pytest.raises(ValueError, match=message):
         soa.run_ngspice(str(tmp_path))
+
+
+def test_command_prints_every_figure_of_a_synthetic_run(tmp_path, monkeypatch, capsys):
+    folder, root = prepared(tmp_path)
+    nodes = booster_nodes()
+    nodes["vout"] = nodes["vin"]
+    nodes["vdd"] = np.full_like(nodes["time"], VDD)
+    write_raw(folder / soa.RAW, {name if name == "time" else f"v({name})": values for name, values in nodes.items()})
+    monkeypatch.setattr(soa, "run_ngspice", lambda folder: None)
+    monkeypatch.chdir(root)
+    for name, value in (("DIR", folder), ("HEADER", folder / "header.spice"),
+                        ("NETLIST", folder / "cells.spice"), ("VDD", VDD)):
+        monkeypatch.setenv(f"SIGNOFF_{name}", str(value))
+    assert soa.main() == 0
+    lines = capsys.readouterr().out.splitlines()
+    print("ngspice stood in by the model's waves, one MOS in the netlist, printed")
+    print("\n".join(lines))
+    names = [line.split(" = ")[0] for line in lines if " = " in line]
+    assert names == ["margin_v", "forward_v", "pg_peak_v", "pgb_peak_v", "boost_steady_v", "boost_first_v"]
+    assert all(line.startswith("note: ") for line in lines[len(names):])

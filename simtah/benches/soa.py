@@ -3,7 +3,8 @@
 signoff runs it once for each corner, from the project's root. It writes
 soa.sp in $SIGNOFF_DIR around benches/soa_bench.spice, runs ngspice on it,
 and prints margin_v and forward_v with the worst device, pair and instant
-of each.
+of each, the peaks of the precharge gate and its twin, and the boost at the
+first track phase after each restart beside the steady boost.
 """
 
 import os
@@ -29,7 +30,8 @@ INSTANCE = "xdut"
 PINS = ["vin", "vout", "trk", "hld", "ben", "vdd", "0"]
 
 # Clock alignment in ns. Reset is released 9 ns past a whole multiple of
-# 100 ns, and ben rises 97.05 ns later at a sample boundary.
+# 100 ns, and ben rises 97.05 ns later at a sample boundary. hld follows one
+# tick later, 6.25 ns.
 FIRST_RELEASE = 1209.0
 RESUME_DELAY = 97.05
 PERIOD = 100.0
@@ -56,6 +58,15 @@ EDGE = 0.01
 
 # Transient settings
 MAX_STEP = "400p"
+
+# Precharge gate, its twin, switch gate and switch input
+PRECHARGE_GATE = "xdut.xswitch.pg"
+PRECHARGE_TWIN = "xdut.xswitch.pgb"
+SWITCH_GATE = "xdut.xswitch.gate"
+SWITCH_INPUT = "vin"
+
+# Boost sample point, before each fall of trk, in ns
+BOOST_LEAD = 1.0
 
 
 @dataclass
@@ -102,7 +113,11 @@ EVENTS = [
 
 
 def boundary(period):
-    """Return the start of a sample period, where hld rises, in ns."""
+    """Return the start of a sample period, in ns.
+
+    hld rises there in steady sampling. At a restart ben rises there and hld
+    one tick later.
+    """
     return FIRST_RELEASE + RESUME_DELAY + period * PERIOD
 
 
@@ -254,6 +269,107 @@ def describe(worst, what):
             f"{worst.volts:+.4f} V, at {worst.time * 1e6:.6f} us")
 
 
+def finite_wave(nodes, net):
+    """Return the wave of one net; raise ValueError when it is absent or holds a value that is not a number."""
+    values = soa.voltage(nodes, net)
+    if not np.all(np.isfinite(values)):
+        raise ValueError(f"the wave of net '{net}' holds a value that is not a number")
+    return values
+
+
+def peak(nodes, net):
+    """Return (greatest voltage, its instant in ns) of one net over the transient."""
+    values = finite_wave(nodes, net)
+    index = int(np.argmax(values))
+    return float(values[index]), float(nodes["time"][index]) * 1e9
+
+
+def track_phases(nodes, vdd):
+    """Return (rise, fall) in ns of every whole track phase, from trk at half vdd."""
+    time = nodes["time"] * 1e9
+    level = finite_wave(nodes, "trk") - vdd / 2
+    high = level > 0
+
+    # Place each crossing between the samples on either side
+    crossings = []
+    for index in np.flatnonzero(high[1:] != high[:-1]):
+        share = level[index] / (level[index] - level[index + 1])
+        crossings.append((float(time[index] + share * (time[index + 1] - time[index])), bool(high[index + 1])))
+
+    # Pair each rise with the fall after it
+    phases = []
+    rise = None
+    for instant, rising in crossings:
+        if rising:
+            rise = instant
+        elif rise is not None:
+            phases.append((rise, instant))
+            rise = None
+    return phases
+
+
+def boost(nodes, phase):
+    """Return (gate less vin, its instant in ns) BOOST_LEAD before the end of a track phase."""
+    rise, fall = phase
+    instant = fall - BOOST_LEAD
+    if instant < rise:
+        raise ValueError(f"the track phase from {rise * 1e-3:.6f} us lasts {fall - rise:.3f} ns, "
+                         f"less than the boost's {BOOST_LEAD} ns lead")
+    across = finite_wave(nodes, SWITCH_GATE) - finite_wave(nodes, SWITCH_INPUT)
+    return float(np.interp(instant * 1e-9, nodes["time"], across)), instant
+
+
+def restarts():
+    """Return (name, start, end) in ns of power-up and of each event's restart.
+
+    A restart starts where ben rises and ends at the next event or at the end
+    of the transient.
+    """
+    starts = [("power-up", boundary(0))] + [(event.name, event.resume) for event in EVENTS]
+    ends = [event.time for event in EVENTS] + [stop_time()]
+    return [(name, start, end) for (name, start), end in zip(starts, ends)]
+
+
+def booster_lines(nodes, vdd):
+    """Return the figure lines and note lines of the booster's peaks and of the boost.
+
+    Raises ValueError when a wave is missing or when the steady phase or the
+    first track phase after a restart is not in the transient.
+    """
+    phases = track_phases(nodes, vdd)
+
+    # Peaks of the precharge gate and its twin
+    pg_peak, pg_time = peak(nodes, PRECHARGE_GATE)
+    pgb_peak, pgb_time = peak(nodes, PRECHARGE_TWIN)
+
+    # Last track phase before the first event
+    before = [phase for phase in phases if phase[1] <= EVENTS[0].time]
+    if not before:
+        raise ValueError(f"no whole track phase ends before the first event, {EVENTS[0].name}")
+    steady, steady_time = boost(nodes, before[-1])
+
+    # First track phase after each restart
+    firsts = []
+    for name, start, end in restarts():
+        after = [phase for phase in phases if start <= phase[0] < end]
+        if not after:
+            raise ValueError(f"no whole track phase follows {name} between {start * 1e-3:.6f} us "
+                             f"and {end * 1e-3:.6f} us")
+        firsts.append((name, *boost(nodes, after[0])))
+    least = min(value for _, value, _ in firsts)
+
+    # Figures, then notes with the instant of each
+    figure_lines = [f"pg_peak_v = {pg_peak:.4f}", f"pgb_peak_v = {pgb_peak:.4f}",
+                    f"boost_steady_v = {steady:.4f}", f"boost_first_v = {least:.4f}"]
+    notes = [f"note: pg peak {pg_peak:.4f} V at {pg_time * 1e-3:.6f} us",
+             f"note: pgb peak {pgb_peak:.4f} V at {pgb_time * 1e-3:.6f} us",
+             f"note: steady boost {steady:.4f} V at {steady_time * 1e-3:.6f} us, "
+             f"in the last track phase before the first event"]
+    notes += [f"note: first track after {name}, boost {value:.4f} V at {instant * 1e-3:.6f} us"
+              for name, value, instant in firsts]
+    return figure_lines, notes
+
+
 def figures(folder, root, header, netlist, vdd):
     """Run the bench in folder and return its printed lines."""
     with open(netlist) as handle:
@@ -269,10 +385,11 @@ def figures(folder, root, header, netlist, vdd):
     nodes = soa.node_waves(read_raw(os.path.join(folder, RAW)))
     check_events(nodes, vdd)
 
-    # Judge the whole transient
+    # Judge the whole transient and the booster
     margin, forward = soa.judge(flat.devices, nodes)
-    lines = [f"margin_v = {margin.value:.4f}", f"forward_v = {forward.value:.4f}",
-             describe(margin, "least margin"), describe(forward, "largest forward bias")]
+    booster_figures, booster_notes = booster_lines(nodes, vdd)
+    lines = [f"margin_v = {margin.value:.4f}", f"forward_v = {forward.value:.4f}", *booster_figures,
+             describe(margin, "least margin"), describe(forward, "largest forward bias"), *booster_notes]
 
     # Break the figures down by stretch of the transient
     stretches = [("start-up", 0.0, boundary(0))]

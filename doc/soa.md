@@ -60,6 +60,10 @@ error.
 |---|---|---|---|
 | `margin_v` | least of the limit less the magnitude of the voltage, over every device, terminal pair and time point | soa | at least 0 V |
 | `forward_v` | largest forward bias of any body junction over the same transient, body less source or drain for an NMOS and the reverse for a PMOS | junction_bias | at most 0.4 V |
+| `pg_peak_v` | greatest voltage of the precharge gate `xdut.xswitch.pg` over the transient | none | none |
+| `pgb_peak_v` | greatest voltage of its twin `xdut.xswitch.pgb` over the transient | none | none |
+| `boost_steady_v` | boost of the last track phase that ends before the first event | none | none |
+| `boost_first_v` | least boost of the first track phase after each restart, power-up included | none | none |
 
 The limits come from each device name. A `g5v0` device allows 5.0 V on the
 three pairs with its gate, and a `d10v5` device allows 10.5 V on drain to
@@ -69,12 +73,33 @@ every pair. `cap_mim_m3_1`, the kit's well junction diodes
 extraction are counted in a note as not judged. Any other element, and any
 device name with no readable limit, makes the run fail.
 
-Lines that begin with `note:` follow the two figures.
+No row reads the four booster figures. The peaks show how close pg and pgb
+come to the 5.0 V gate limit, and margin_v judges every device on them. A
+`boost_first_v` below `boost_steady_v` shows a first track phase that
+started without a full boost (DR-49 of the design review).
+
+The boost of a track phase is the switch gate `xdut.xswitch.gate` less vin,
+1 ns before trk falls. A track phase runs from a rise of trk to the next
+fall, each found where trk crosses half of vdd. A restart is the rise of ben
+at power-up or at the end of an event, and its first track phase is the
+first one that starts after it and before the next event. The bench saves
+these nets because they sit on a MOS terminal, and their names are
+constants in `simtah/benches/soa.py`.
+
+The run fails when the waveform has no pg, pgb or switch gate, or a value
+in one of them that is not a number, when no whole track phase ends before
+the first event, and when a restart has no whole track phase before the
+next event or the end of the transient.
+
+Lines that begin with `note:` follow the figures.
 
 | Note | Content |
 |---|---|
 | least margin | the worst device, pair, signed voltage and instant of `margin_v` |
 | largest forward bias | the worst device, junction and instant of `forward_v` |
+| pg peak, pgb peak | the instant of `pg_peak_v` and of `pgb_peak_v` |
+| steady boost | the sample instant of `boost_steady_v` |
+| one line for each restart | the boost of the first track phase after power-up and after each event, by name, with its sample instant |
 | one line for each stretch | the margin and forward bias of start-up and of each event up to one period after its restart, with the worst device of each |
 | not judged | the count of each kind of element left out |
 
@@ -162,3 +187,46 @@ largest forward bias is 0.45 V, body to source. The check gives both within
 limit (5.01 V against 4.99 V on a gate pair, 10.51 V against 10.49 V on a
 drain pair, 0.41 V against 0.39 V of forward bias for each kind) and the
 inputs that must fail.
+
+## Stand-in probe
+
+The layout of `tah_switch` does not exist yet, and its extraction will add
+capacitance from some of its nets to fixed nets, which moves forward_v,
+margin_v and sfdr. You hold the design against that load with stand-ins.
+These are plain capacitors in a probe copy of the schematics, never in the
+committed schematic, each sized from the drawn device it stands for or from
+a budget of the architecture.
+
+| Capacitor | Nets | Value | Origin |
+|---|---|---|---|
+| CTOPWIRE | top to vss | 6 fF | wiring of the boost capacitor's top plate, the architecture's budget |
+| CTOPWELL | top to vss | 3.89 fF | n-well of the top-plate switch XTG, 32.41 um2 as drawn by `simtah.layout.wells.pmos_well_extent(3000, 500, 1)`, at the 120 aF/um2 that Magic extracts for n-well |
+| CPGLOAD | pg to vss | 5 fF | lower plate of the kick capacitor XCKA and the wiring of pg (DR-53 of the design review) |
+| CPGBLOAD | pgb to vss | 5 fF | lower plate of the kick capacitor XCKB and the wiring of pgb |
+
+The capacitors are kept in `benches/stand_ins.spice`. `make stand-ins`
+runs `python -m simtah.benches.stand_ins build/stand_ins`, which copies
+every `schematic/*.spice` into `build/stand_ins/` and puts the lines of
+the stand-in file just before `.ends tah_switch`. The first comment lines
+of each copy say that it was generated and from which files. The command
+writes nothing and fails when tah_switch.spice has no `.ends tah_switch`
+line or more than one, when a line of the stand-in file is neither a
+comment nor one capacitor with a positive value, or when a stand-in names a
+net that tah_switch does not have. It also refuses to remove a `.spice`
+file in its folder that it did not write.
+
+The configuration reads the schematics from the folder named by the
+`[vars]` entry `schematics`, which is `schematic` unless you set it, so
+`-D schematics=build/stand_ins` runs any bench on the probe copy.
+`make probe-stand-ins` writes the copy and runs the two commands below. It
+is not part of `make test`.
+
+| Command | Points | Folder |
+|---|---|---|
+| `signoff sim signoff/tah.toml soa --schematic -D schematics=build/stand_ins -j 8` | all twelve | build/signoff/stand_ins_soa |
+| `signoff sim signoff/tah.toml fft --schematic -D schematics=build/stand_ins -D fft_deck=fft_full_quiet --corner ss_rc_low,ss --at temp=-40,125 -j 4` | ss_rc_low and ss at -40 and 125 C | build/signoff/stand_ins_fft |
+
+The soa bench counts the stand-ins among the capacitors it does not judge.
+When a device on the top plate, pg or pgb changes size, you change the
+stand-in that comes from it in `benches/stand_ins.spice` and run the probe
+again.
