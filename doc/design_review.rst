@@ -19,7 +19,10 @@ none, and the test or run that covers it with its status.
 
 A step is a step of the architecture's order of work. "Open" means that the
 covering part has not landed yet, so the case stands in the reason of a row
-of ``signoff/pending`` or waits for the named step or issue.
+of ``signoff/pending`` or waits for the named step or issue. A status that
+names 9 points gives a run made before the corner ss_rc_low joined the
+specification. The rows that the NMOS precharge touched give its runs at 12
+points.
 
 Severity
    high
@@ -141,9 +144,9 @@ Severity
      - A body switched by phase, a switch of about 20 um at L 0.5 um, and a
        gate fall within 0.2 ns. The fft bench sets the width at all nine
        points.
-     - ``tah_switch`` uses four 5 um fingers with the body switched. The
-       fft bench passes sfdr at all 9 points on the schematic, worst at ff
-       and 125 C.
+     - ``tah_switch`` uses four 5.5 um fingers with the body switched,
+       inside one bin of the kit's model (DR-60). The fft bench passes sfdr
+       at all 12 points on the schematic, worst at ss_rc_low and 125 C.
    * - DR-11
      - The facing source and drain straps of a 40 um switch extract to a few
        fF, near -57 dB of feedthrough.
@@ -267,9 +270,10 @@ Severity
        p-well. A PMOS whose n-well is the top plate precharges the top plate.
        A doubler's NMOS sits in an isolated p-well at vdd.
      - Every NMOS with a boosted gate in ``tah_switch`` has the well as
-       its body. The precharge PMOS now sits in an n-well held at the
-       higher of vdd and the top plate (DR-36). The soa bench finds no gate
-       pair above 4.17 V at any of the 9 points.
+       its body. The top plate is precharged by the NMOS XPR with its body
+       at vss (DR-46), whose gate pg stays at or below 4.7817 V. soa passes
+       at all 12 points with margin_v at least 0.2183 V. Done for the
+       schematic.
    * - DR-24
      - Only hld reset the bottom plate, so the top plate floated at vin plus
        the boost through every gap, after ben falls and in reset, and
@@ -317,10 +321,10 @@ Severity
      - The top plate is precharged whenever hld is high or ben is low. The
        soa bench ramps vdd from 0 V in 50 ns with ben low and holds reset
        for 1.2 us.
-     - The soa bench runs at all 9 points in CI. With the ben-low
-       precharge, the n-well of DR-36 and the bottom plate's MIM returned to
-       vdd, power-up leaves at most 0.36 V of forward bias, at the source of
-       XWV at ff and -40 C (doc/soa.md). Done for the schematic.
+     - The soa bench runs at all 12 points in CI. With the NMOS precharge
+       the stretch to the first ben rise leaves at most 0.3272 V of forward
+       bias, at XTG at t = 0 at ff and -40 C, the unpowered starting state
+       that issue 31 examines (doc/soa.md). Done for the schematic.
    * - DR-29
      - No schematic MOS carried ad, as, pd or ps. The kit's version 4.5
        models then give a device a fixed 1e-14 A junction saturation
@@ -342,11 +346,10 @@ Severity
      - No junction of the precharge may be forward-biased by the dip
        (DR-36), and the boost capacitor is sized for sfdr. Each attempt
        goes in doc/attempts.md.
-     - The boost capacitor sweep of doc/attempts.md at the worst point,
-       ss and 125 C, with the noise at zero. With the junction-free
-       precharge sfdr rises with the boost capacitor and levels off near
-       79.8 dB from 2.0 pF (SD-13). The design takes 1.2 pF, the smallest
-       size within 0.5 dB of the sweep's best. Done for the schematic.
+     - The boost capacitor sweep with the stand-ins at the worst point,
+       ss_rc_low and 125 C, with the noise at zero, has a flat optimum near
+       1.0 pF. The design takes 0.65 pF, the smallest size within 0.5 dB
+       of the sweep's best (doc/attempts.md). Done for the schematic.
    * - DR-31
      - With the boost capacitor at a tenth, sfdr fell by only about 1 dB
        below the row at ff and 125 C, so the sfdr fault is not caught,
@@ -354,9 +357,10 @@ Severity
      - medium
      - A second entry, boost_cap_tenth_junction, holds the same patch to
        junction_bias. The nominal design is not weakened.
-     - Both entries run in CI. The patched copy misses sfdr at all 9
-       points, 51.5 to 59.5 dB with the CI deck, and junction_bias at all
-       9, 0.73 to 0.97 V at XWV (doc/attempts.md). Done for the schematic.
+     - boost_cap_tenth_junction retired with the floating-well precharge
+       (DR-50). At 0.65 pF the patched copy misses sfdr at all 12 points,
+       7.0 to 37.7 dB with the CI deck (doc/attempts.md). Done for the
+       schematic.
    * - DR-32
      - The 256-sample deck with the noise at zero stalled at ff and 125 C
        at a trk fall, the same way twice, and trnoise could lead any CI run
@@ -407,10 +411,11 @@ Severity
        forward-bias, by a cross-coupled n-well bias or an NMOS precharge,
        and the boost capacitor is sized for sfdr. The dip-sized PMOS
        precharge is only a recorded fallback.
-     - ``tah_switch`` takes the cross-coupled n-well, with a third device
-       that ties the well to the top plate through track and a MIM to vdd
-       (SD-11). soa and junction_bias pass at all 9 points, and the fallback
-       was not needed (doc/attempts.md). Done for the schematic.
+     - ``tah_switch`` takes the NMOS precharge of DR-46, which has no
+       junction that the dip can forward-bias, in place of the
+       cross-coupled n-well of attempts 0 to 18. The boost capacitor is
+       0.65 pF, sized for sfdr, and soa and junction_bias pass at all 12
+       points (doc/attempts.md). Done for the schematic.
    * - DR-37
      - CI judges rows on draws that do not repeat, so a worst point near a
        limit, or a fault copy near it, passes or fails by chance.
@@ -432,11 +437,13 @@ Severity
      - The top-plate switch is off before the pull-down starts, or the fft
        probe shows its current does not matter, with the turn-off slope
        counted against the 16 ps/V budget.
-     - ``python -m simtah.benches.turnoff`` on the fft probe gives -4.43
-       ps/V at ss and 125 C and -4.03 ps/V at ff and 125 C between 0.65 and
-       2.65 V, and the soa bench agrees within 0.3 ps (doc/fft.md). The Ron
-       part of the budget waits for the bandwidth bench. Done for the
-       turn-off.
+     - ``python -m simtah.benches.turnoff`` on the soa runs of the NMOS
+       precharge of commit 3d7821c, after the booster's start, gives an end
+       slope of -4.68 ps/V at ss_rc_low and 125 C, and -5.47 ps/V with the
+       stand-ins, between 0.65 and 2.65 V (doc/attempts.md). The floating-well
+       design gave -4.43 ps/V at ss and 125 C on the fft probe, with the soa
+       bench within 0.3 ps (doc/fft.md). The Ron part of the budget waits
+       for the bandwidth bench. Done for the turn-off.
    * - DR-39
      - junction_bias was held only at the three named corners. At ss with
        resistors and capacitors low and -40 C the soa bench gave 0.4017 V
@@ -450,7 +457,11 @@ Severity
        soa bench with ramps of 10 ns, 1 us and 20 us at the worst point,
        and the datasheet states the fastest ramp at which junction_bias
        holds, with 10 ns as the aim.
-     - STATUS-FROM-LEAD
+     - The soa bench on the schematic of commit 3d7821c gives
+       junction_bias 0.3244 to 0.3440 V at all 12 points, and at most
+       0.3440 V with the stand-ins (doc/attempts.md), so the key is
+       narrowed to ``tah:spec:junction_bias``. Done for the schematic. The
+       supply ramps of 10 ns, 1 us and 20 us are open (issue 31).
    * - DR-40
      - The power-up analysis left out the junction of the precharge n-well
        to the substrate, about 20 fF to vss once extracted. No device
@@ -463,7 +474,11 @@ Severity
        replaces the sizing against that n-well and its area budget. It
        gives every n-well of the switch not tied to vdd 120 aF per um2 of
        its drawn area to vss, and soa runs on it at the worst points.
-     - STATUS-FROM-LEAD
+     - The NMOS precharge has no floating n-well. ``make
+       probe-stand-ins`` on commit 3d7821c gives junction_bias at most
+       0.3440 V at all 12 points with the stand-ins (doc/attempts.md).
+       Done for the schematic. The soa bench on the extracted region cells
+       is open (step 6).
    * - DR-41
      - The boost capacitor was sized on a schematic without the layout's
        load on nwell and the top plate. nwell follows the top plate in
@@ -476,7 +491,10 @@ Severity
        replaces the 30 fF budget on nwell, and the boost capacitor is swept
        with the top plate's budgeted load (DR-52). Its top plate carries
        no vss shield.
-     - STATUS-FROM-LEAD
+     - The boost capacitor sweep with the stand-ins at ss_rc_low and
+       125 C set 0.65 pF, and the noise-free full-length deck gives 78.166
+       dB there with the stand-ins (doc/attempts.md). Done for the
+       schematic. The extracted figure is open (step 6).
    * - DR-42
      - At twelve points the CI count did not fit the plan's bound. About 18
        minutes on 2 cores at schematic speed left room in the 30-minute
@@ -489,7 +507,11 @@ Severity
        from the start. Past a ratio of 1.5 the cuts are fewer fft warm-up
        samples, then a 64-sample CI fft record, then one soa event of each
        kind, each with its measured saving in doc/budget.md.
-     - STATUS-FROM-LEAD
+     - ``.ci/run`` on a clean clone of commit 3d7821c on 2 cores took
+       523 s, with 284 s for the spec check (12 fft and 12 soa runs) and
+       195 s for the fault copy (12 fft runs), 8.0 of the 30 minutes at
+       schematic speed (doc/budget.md). The mismatch twins run in the
+       study. The extracted ratio is open (step 6).
    * - DR-43
      - The new corner could not land on the pending list as it stood.
        junction_bias had been narrowed to ``tah:spec:junction_bias``, which
@@ -501,7 +523,10 @@ Severity
        reason and ``tah:faults:boost_cap_tenth_junction``, go into the
        project's list with the lock copy. The fault entry retires with the
        floating-well precharge (DR-50).
-     - STATUS-FROM-LEAD
+     - The two locked rows went into ``signoff/pending`` with the lock
+       copy. junction_bias/schematic now passes at all 12 points, so its
+       key is narrowed, and the fault row left with its entry (DR-50).
+       ``signoff lock`` gives LOCK PASS. Done.
    * - DR-44
      - Slowing the bottom plate's release would break the hld precharge,
        which starts one tick after trk falls whether or not the bottom
@@ -513,7 +538,11 @@ Severity
        while ben is low, starts only once the bottom plate is down (DR-35),
        and the NMOS precharge leaves no n-well to hold against the coupling
        (DR-46).
-     - STATUS-FROM-LEAD
+     - The release is unchanged. The soa bench runs the hld
+       precharge after every trk fall at 2.65 V, and no device of the
+       precharge or the booster sets the least margin at any of the 12
+       points. The release's timing margin at ss and -40 C was not
+       measured on its own. Done for the schematic.
    * - DR-45
      - One trnoise draw moves sfdr by up to 7.6 dB, so the CI fft deck
        cannot show a wiring slip of a few dB in the split of the switch
@@ -535,9 +564,14 @@ Severity
        at vdd and source on the top plate, whose gate pg never rises above
        5.0 V. No n-well follows the top plate except that of the top-plate
        switch, which holds no vdd diffusion. Stand-ins for the extracted
-       junctions stay in a committed probe patch, and junction_bias
+       junctions stay in a committed file for a probe copy, and junction_bias
        (0.35 V) and sfdr (76 dB) hold with them at the worst points.
-     - STATUS-FROM-LEAD
+     - ``tah_switch`` of commit 3d7821c precharges the top plate with
+       XPR. With the stand-ins it holds forward_v at most 0.3440 V at all
+       12 points, sfdr 78.166 dB at ss_rc_low and 125 C with the noise at
+       zero, and margin_v 0.2371 V, with 625 um2 of MIM in the switch
+       (doc/attempts.md). The stand-ins are a committed file that ``make
+       stand-ins`` inserts into a probe copy. Done for the schematic.
    * - DR-47
      - Nothing set the DC level of the precharge gate pg. With a kick
        capacitor and a clamp to vdd only, about 0.1 nA of clamp drain
@@ -548,7 +582,11 @@ Severity
      - pg is one node of a cross-coupled NMOS pair from vdd with its twin
        kicked on the opposite edge, so a conducting device sets each node.
        Every device on pg and its twin has its body at vss.
-     - STATUS-FROM-LEAD
+     - The pair XKA and XKB restores pg and pgb, and every device on
+       them has its body at vss. The soa bench prints pg_peak_v and
+       pgb_peak_v at every point, at most 4.7817 V. No bench yet runs the
+       milliseconds in which leakage would show. Done for the schematic,
+       the long runs open (issue 31).
    * - DR-48
      - The precharge gate's window at ss and -40 C is about 0.24 V. The
        clamp starts near 4.76 V there at L 0.5 um, and a 10 um clamp that
@@ -559,7 +597,12 @@ Severity
        drivers give the kicks edges of about 2 ns or slower. pg and its
        twin stay at most 5.0 V above vss at every point, with a soa
        margin_v of at least 0.2 V as the aim (DR-55).
-     - STATUS-FROM-LEAD
+     - XPR and the clamps have L 0.5 um, and the kick edges take 1.8 to
+       4.3 ns, 10 to 90 percent, in the soa runs at ss -40 C, ss_rc_low
+       -40 C and ff 125 C. Without its clamps pg peaks at 4.846 V at ss
+       and -40 C. With them pg and pgb stay at or below 4.7817 V and
+       margin_v at or above 0.2183 V at all 12 points (doc/attempts.md).
+       Done for the schematic.
    * - DR-49
      - The first track phase after a restart could find no fresh kick. ben
        and hld rose on the same clock edge, so a kick node formed from hld
@@ -571,7 +614,12 @@ Severity
        hld. The clock gives hld one tick after ben, which the Icarus bench
        checks (``make clock-test``), and the soa bench prints the boost at
        the first track phase after each restart.
-     - STATUS-FROM-LEAD
+     - ``make clock-test`` passes 207 checks with 0 failed, among them
+       that hld rises one tick after every ben rise. The soa bench gives
+       the boost at the first track phase after every stop and reset
+       within 0.074 V of the steady boost at all 12 points, about the
+       spread between the two input levels. After power-up it is 1.42 to 2.15 V, the start
+       from the floors that issue 31 measures. Done.
    * - DR-50
      - With no PMOS diffusion on the top plate, a tenth-size boost
        capacitor dips the top plate to about 2 V and forward-biases
@@ -584,7 +632,10 @@ Severity
        sfdr, re-measured at every point with the re-swept boost capacitor
        to miss by the four standard deviations of DR-37. The CI count loses
        its 12 soa runs.
-     - STATUS-FROM-LEAD
+     - The entry is retired and its pending row dropped. At 0.65 pF
+       boost_cap_tenth misses sfdr at all 12 points, 7.0 to 37.7 dB with
+       the CI deck, 28 dB below the row at its closest point
+       (doc/attempts.md), and runs in CI. Done.
    * - DR-51
      - The on-resistance budget assumed a top plate at vdd. The NMOS
        precharge leaves the top plate about 0.1 V short at 125 C, and up to
@@ -596,7 +647,12 @@ Severity
        budget is taken with the boost that the NMOS precharge reaches at
        ss, cap high and the top of the range, at 125 C and at -40 C
        (DR-58).
-     - STATUS-FROM-LEAD
+     - The top plate ends each hold phase at 3.279 to 3.291 V on the
+       schematic and 3.262 to 3.290 V with the stand-ins, at ss, ss_rc_low,
+       tt and ff at -40 and 125 C. With the boost reached there the four
+       fingers give 90.0 ohm at -40 C and 156.3 ohm at 125 C at ss and
+       2.65 V, by a DC deck (doc/attempts.md). Done for the schematic. The
+       on-resistance at the pins is open (issue 22).
    * - DR-52
      - A 15 fF budget on the top plate was full before any wiring. A
        precharge device of about 10 um brings about 5 fF of source junction
@@ -607,7 +663,11 @@ Severity
        the top-plate switch's n-well at their drawn sizes, plus 6 fF of
        wiring, about 20 fF in all. It is set from the sized devices before
        the boost capacitor is swept with it.
-     - STATUS-FROM-LEAD
+     - From the drawn sizes the top plate has 13.5 fF to fixed nets
+       with XTG's well at 120 aF/um2, and 19.1 fF at tt and 20.4 fF at ss
+       with the kit's n-well junction model (doc/attempts.md). The sweep
+       ran with the first. Done for the schematic. The extracted figure is
+       open (step 6).
    * - DR-53
      - The stand-ins left out pg. pg's peak and the top plate's level
        depend on the kick capacitor's lower plate to the substrate and on
@@ -617,7 +677,11 @@ Severity
      - The probe copy carries a budgeted capacitance from pg to vss, and no
        routing runs under the kick capacitor. The soa probe runs at ss and
        -40 C with and without it.
-     - STATUS-FROM-LEAD
+     - The probe copy carries 5 fF from pg and from pgb to vss. At ss
+       and -40 C the soa bench gives margin_v 0.2183 V and pgb 4.7817 V
+       without the stand-ins, and 0.2371 V and 4.7629 V with them. No
+       routing under the kick capacitors is a rule of the layout. Done for
+       the schematic, the layout open (step 6).
    * - DR-54
      - A full-vdd NMOS precharge leaves almost no gate-oxide margin. A probe
        with a clamped cross-coupled booster held junction_bias at 0.3437 V
@@ -630,7 +694,13 @@ Severity
      - The margin comes from the size of the kick and not from a lower rest
        level (DR-55). The datasheet states the start-up after power-up as a
        time and a sample count.
-     - STATUS-FROM-LEAD
+     - The design keeps margin_v of at least 0.2183 V at all 12 points
+       (0.2371 V with the stand-ins), junction_bias 0.3440 V, and sfdr
+       79.787 dB at its worst point with the noise at zero (78.166 dB with
+       the stand-ins). From the floors it reaches full swing in four hold
+       phases at -40 C, and in six at ss_rc_low and -40 C with the
+       stand-ins (doc/attempts.md). Done for the schematic. The start-up
+       time for the datasheet is open (issue 31).
    * - DR-55
      - The booster's rest level is not a free choice. A node that an NMOS
        from vdd restores either sits at vdd or climbs there on subthreshold
@@ -645,7 +715,11 @@ Severity
        every point with the booster at full swing within three hold phases,
        and a design with more margin and a slower start states its start-up
        time.
-     - STATUS-FROM-LEAD
+     - Thirteen kicks and pair sizes are attempts 19 to 31 of
+       doc/attempts.md. The design meets the margin aim at every point and
+       reaches full swing in four hold phases at -40 C and three at 125 C,
+       so it misses the three-phase aim at -40 C. No attempt met both.
+       Open for the start-up aim, whose time issue 31 states.
    * - DR-56
      - Benches could record while the boost still climbs. At ss_rc_low and
        -40 C with a short kick the top plate rises about 0.3 V over the CI
@@ -683,7 +757,11 @@ Severity
        125 C, and can be the worst.
      - high
      - The 331 ohm budget holds at both 125 C and -40 C.
-     - STATUS-FROM-LEAD
+     - With the boost that the soa bench gives at ss and 2.65 V with
+       the stand-ins, a DC deck of the four fingers gives 90.0 ohm at
+       -40 C and 156.3 ohm at 125 C, both within 331 ohm
+       (doc/attempts.md). Done for the schematic. The on-resistance at the
+       pins is open (issue 22).
    * - DR-59
      - The margin aim's reason was not sized. The pair's peak moves about
        1.4 V per volt of supply, so 0.3 V of margin covers only about 0.2 V
@@ -702,7 +780,14 @@ Severity
      - The finger widths of the precharge device and the switch sit inside
        one bin, never on a bin edge, and the extracted bin is confirmed
        once.
-     - STATUS-FROM-LEAD
+     - The switch fingers are 5.5 um and the precharge fingers 4.5 um,
+       and every new device of the booster sits inside one bin. The older
+       devices of 1 um and the top-plate switch of 3 um sit on bin edges
+       and were not moved, nor the 5 um fingers of the step-1 cell
+       ``tah_main_switch``. A switch of 4.99 against 5.01 um fingers moved
+       its on-resistance by 0.4 percent in a DC deck. Done for the switch
+       and the precharge on the schematic. The extracted bin is open (step
+       6).
    * - SD-1
      - With a 0.4 pF boost capacitor the top plate fell to 2.1 to 2.5 V
        after each sample, so the precharge PMOS, whose n-well is the top
@@ -711,10 +796,9 @@ Severity
      - high
      - The boost capacitor was a 28 um MIM, about 1.6 pF. vdd minus the top
        plate stayed at 0.29 to 0.36 V in the sizing runs at all 9 points.
-     - The precharge n-well of DR-36 no longer sits on the top plate, so the
-       dip biases no junction of the precharge, and the boost capacitor is
-       1.2 pF for sfdr (SD-13). junction_bias passes at all 9 points. Done
-       for the schematic.
+     - The NMOS precharge of DR-46 has no junction that the dip biases,
+       and the boost capacitor is 0.65 pF for sfdr. junction_bias passes at
+       all 12 points. Done for the schematic.
    * - SD-2
      - The rising gate coupled the floating well up by about 0.6 V per
        volt before the tie conducted, and the well overtook vout by up to
@@ -825,9 +909,8 @@ Severity
        gated like the top-plate switch. A 2 um MIM from the well to vdd
        holds it between thresholds, and the bottom plate's MIM returns to
        vdd so that both plates rise with vdd at power-up.
-     - The soa bench gives at most 0.36 V at power-up and 0.344 V after it
-       at all 9 points (doc/attempts.md, attempts 1 to 18). Done for the
-       schematic.
+     - The floating n-well, XWT and the MIM on the well were removed
+       with the NMOS precharge (DR-46), so the case no longer arises. Done.
    * - SD-12
      - The soa bench's operating point with vdd at 0 V was set by gmin,
        which ngspice puts across every junction. At -40 C it held the
@@ -847,8 +930,10 @@ Severity
        the smallest size within 0.5 dB of the best. The MIM on the well is
        the least that holds junction_bias at power-up, 2 um, since 3 um cost
        1.4 to 1.8 dB.
-     - The sweeps of doc/attempts.md, and 79.375 dB at ss and 125 C with
-       the noise at zero (doc/fft.md). Done for the schematic.
+     - The floating n-well that caused it was removed (DR-46). The NMOS
+       precharge's sweep with the stand-ins has a flat optimum near 1.0 pF,
+       and the design takes 0.65 pF (doc/attempts.md). Done for the
+       schematic.
 
 The review kept two points as they are. The variant rows hold the release
 until the differential and 5 V versions are built, since the pending list

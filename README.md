@@ -18,6 +18,7 @@ in `rtl/` drives it in the benches.
 | `make test` | runs the pytest suite and the Icarus clock bench, builds the layouts and the clock library, runs `signoff run signoff/tah.toml` whole and prints `signoff/pending` |
 | `make clock` | builds the d_cosim library of `rtl/tah_clock.v` with Verilator through ngspice's `vlnggen` |
 | `make clock-test` | runs `rtl/tah_clock_tb.v` under Icarus |
+| `make probe-stand-ins` | writes the probe copy of the schematics with the layout's stand-in capacitors into `build/stand_ins/` and runs the soa bench and the noise-free fft deck on it, outside `make test` |
 
 `make test` is the test command that CI runs through `.ci/run`. The build
 writes only under `build/`.
@@ -54,13 +55,13 @@ machine's own, and `.ci/run` stops at once if one is missing.
 
 | Path | Contents |
 |---|---|
-| `simtah/layout/` | layer table and rule values, boxes and via stacks, thick-oxide MOS, guard rings, MIM units and arrays |
+| `simtah/layout/` | layer table and rule values, boxes and via stacks, thick-oxide MOS, guard rings, MIM units and arrays, and the n-well extent of a ringed PMOS |
 | `simtah/cells/` | the cells `tah_hold` and `tah_main_switch`; `python -m simtah.cells OUTDIR` writes their GDS |
 | `simtah/measure/` | coherent tones, spectral figures, sine-histogram DNL and INL; `python -m simtah.measure` runs them on a file |
 | `schematic/` | hand-written SPICE subcircuits of each cell, `tah` and `tah_switch` among them |
 | `rtl/` | the clock model `tah_clock.v` and its Icarus bench |
-| `benches/` | ngspice decks |
-| `simtah/benches/` | post scripts of the benches, the command of the soa bench, the turn-off edge plot and its slope against vin, and the raw file reader |
+| `benches/` | ngspice decks and the stand-in capacitors of the probe copy |
+| `simtah/benches/` | post scripts of the benches, the command of the soa bench, the turn-off edge plot and its slope against vin, the raw file reader, and the writer of the stand-in probe copy |
 | `simtah/checks/` | the terminal-voltage and junction check that the soa bench runs |
 | `signoff/` | configuration, locked specification, pending list |
 | `tests/` | pytest tests of the generators, the junction areas, the measurements, the post scripts, the soa check and the design review table, with the records the project writes in `tests/cases/` and the fault patches in `tests/faults/` |

@@ -8,24 +8,32 @@ whenever a bench or a layout changes.
 
 You can compare each step with the budget that the architecture gives it for
 a 2-core machine. The figures come from `.ci/run` on a clean clone of commit
-17b5dde, "Time the switch turn-off at every trk fall of a raw file and fit
-it against vin", with an empty HOME, run under `taskset -c 0,1` on an
+3d7821c, "Precharge the top plate through an NMOS gated by a clamped
+cross-coupled booster", with an empty HOME, run under `taskset -c 0,1` on an
 8-core machine, so that two cores were used. They are the step times that
 `.ci/run` prints and the check times that signoff prints in the same run.
 
 | Step | Measured on 2 cores | Budget on 2 cores |
 |---|---|---|
 | apt packages and tool check | 3 s | 5 min for installs and venv |
-| venv and pip packages, matplotlib, docutils and adctoolbox with scipy included | 24 s | (in the line above) |
-| pytest, 398 tests and 2 listed misses | 14.3 s | 4 min |
-| `signoff run signoff/tah.toml`, spec check, 9 fft and 9 soa runs | 159 s | 30 min for the whole signoff run |
-| `signoff run signoff/tah.toml`, fault check, 9 fft runs in the copy of boost_cap_tenth and 9 soa runs in the copy of boost_cap_tenth_junction | 198 s | (in the line above) |
-| whole `.ci/run` | 412 s | 60 min |
+| venv and pip packages, matplotlib, docutils and adctoolbox with scipy included | 21 s | (in the line above) |
+| pytest, 433 tests and 2 listed misses | 10.3 s | 4 min |
+| `signoff run signoff/tah.toml`, spec check, 12 fft and 12 soa runs | 284 s | 30 min for the whole signoff run |
+| `signoff run signoff/tah.toml`, fault check, 12 fft runs in the copy of boost_cap_tenth | 195 s | (in the line above) |
+| whole `.ci/run` | 523 s | 60 min |
 
 The clock bench, the layouts, the clock library and the other signoff
-checks take the rest, about 14 s. The redesigned precharge of commit
-3b5fe53 made the run 180 s longer than the 232 s of commit 5a1db30, by the
-new fault copy and by the longer fft runs below.
+checks take the rest, about 10 s. The run of commit 17b5dde took 412 s at
+nine points, with a second fault copy of nine soa runs. The corner
+ss_rc_low adds three fft and three soa runs to the spec check and three fft
+runs to the fault check, the retired entry boost_cap_tenth_junction takes
+nine soa runs away, and the booster makes each run a few seconds longer.
+
+At schematic speed the whole signoff run takes 479 s, 8.0 minutes on 2
+cores, of its 30-minute slot. The architecture budgets the extracted
+netlist at 1.5 times the schematic's run time, about 12 minutes, which
+leaves room for the noise, bandwidth, feedthrough and pedestal benches.
+The ratio is measured on the extracted `tah_switch` in step 6 (DR-42).
 
 ## Measurement speed
 
@@ -60,30 +68,36 @@ at the peak for thousands of samples.
 
 `signoff run` runs the fft bench for the rows sfdr, sndr, supply_current and
 clock_gap, and the soa bench for the rows soa and junction_bias, once each
-at each of the 9 points. The fault boost_cap_tenth runs the fft bench 9 times
-more on its patched copy, for the sfdr row, and boost_cap_tenth_junction
-runs the soa bench 9 times more, for junction_bias. The other benches are
-for characterisation and run by `signoff sim`.
+at each of the 12 points. The fault boost_cap_tenth runs the fft bench 12
+times more on its patched copy, for the sfdr row. The other benches are for
+characterisation and run by `signoff sim`.
 
 | Bench | Runs in one `signoff run` | Time of one run | What it prints |
 |---|---|---|---|
-| `fft`, 64 samples with 31 cycles | 9, and 9 more in the fault copy | 24.7 to 27.2 s | `hold_pf`, `ktc_uv`, `sfdr_db`, `sndr_db`, `enob`, `idd_ua`, `clock_gap_ns` |
-| `soa`, 6806 ns from power-up | 9, and 9 more in the fault copy | 11.9 to 15.0 s | `margin_v`, `forward_v` and notes |
+| `fft`, 64 samples with 31 cycles | 12, and 12 more in the fault copy | 26.7 to 31.5 s | `hold_pf`, `ktc_uv`, `sfdr_db`, `sndr_db`, `enob`, `idd_ua`, `clock_gap_ns` |
+| `soa`, 6806 ns from power-up | 12 | 15.5 to 21.0 s | `margin_v`, `forward_v`, the booster's peaks and boosts, and notes |
 | `fft_full`, 256 samples with 127 cycles, outside CI | none | 54.4 s, before the junction areas | the same as `fft` |
-| `fft_full_quiet`, the same with the noise at zero, outside CI | none | 46 to 58 s, before the redesigned precharge | the same as `fft` |
+| `fft_full_quiet`, the same with the noise at zero, outside CI | none | 106 to 126 s, eight at once on 8 cores | the same as `fft` |
+| `fft_probe_quiet`, 64 samples with the noise at zero and the booster's nets saved, outside CI | none | about the time of `fft` | the same as `fft` |
 | `hold` | none | one `.ac` point | `c_pf`, the capacitance from vout to vss |
 | `switch_off` | none | one `.ac` point | `c_vin_vout_ff`, C(vin, vout) with the gate at vss |
 
-The fft and soa times come from the run folders that the clean clone's
-`signoff run` of commit 17b5dde wrote into `build/signoff/tah/spec/`. The
-fft times are of `ngspice -b run.sp`, and the soa times of
-`python -m simtah.benches.soa` with its environment set by hand. Each run
-had its own core under `taskset`, six at a time: fft at tt and 27 C, ss
-and 125 C and ff and -40 C, and soa at tt and 27 C, ss and -40 C and ff and
-125 C. SPICE_USERINIT_DIR pointed at the start-up file that signoff writes,
-which sets `ngbehavior=hsa` for the kit. Without it the soa run at ss and
--40 C gave 0.3917 V in place of signoff's 0.3548 V, so a timing run without
-that file is not the same simulation.
+The fft and soa times of commit 3d7821c are the time from the deck that
+signoff writes into each run folder to the last file of the run, in the
+folders that the clean clone's `signoff run` wrote into
+`build/signoff/tah/spec/`. Two runs shared the two cores at a time, as in
+CI, so they include the start of the post script and compare only roughly
+with the one-run-a-core times of commit 17b5dde below, 24.7 to 27.2 s for
+fft and 11.9 to 15.0 s for soa. The `fft_full_quiet` times come the same way
+from the twelve runs of doc/fft.md, eight at a time.
+
+Those earlier figures were of `ngspice -b run.sp` and of
+`python -m simtah.benches.soa` with its environment set by hand, each run on
+its own core under `taskset`, six at a time. SPICE_USERINIT_DIR pointed at
+the start-up file that signoff writes, which sets `ngbehavior=hsa` for the
+kit. Without it the soa run at ss and -40 C gave 0.3917 V in place of
+signoff's 0.3548 V, so a timing run without that file is not the same
+simulation.
 
 The redesign made the fft run longer. With `signoff sim ... fft
 --schematic --corner tt --at temp=27 -j 1` in two scratch clones and the
@@ -93,8 +107,10 @@ took 19.7 s and the design of commit 3b5fe53 26.2 s. `tah_switch` went from
 do not say whether they ran with the start-up file.
 
 The architecture bounds a CI-length run at 15 s on the extracted netlist.
-The fft bench on the schematic is already 10 to 12 s over that bound, and 64
-samples is the shortest record that the architecture names. On commit
+The fft bench on the schematic is already 10 to 12 s over that bound on
+commit 3b5fe53, one run a core, and 12 to 17 s over it on commit 3d7821c,
+two runs on two cores, and 64 samples is the shortest record that the
+architecture names. On commit
 6e7fd93 the tt and 27 C deck with the junction areas taken out of its
 netlist took 16.9 s against 18.2 s with them, so the areas cost about 1.3 s. An earlier measurement
 of the decks of commit 2b5c985 gave 14.1 to 15.6 s. The extracted netlist does not exist yet,

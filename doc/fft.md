@@ -2,7 +2,7 @@
 
 The fft bench drives the bootstrapped track-and-hold `tah` with a coherent
 2 Vpp tone at 10 MS/s and judges the held samples. The block is the sampling
-switch `tah_switch` with its 1.2 pF boost capacitor and the 2 pF hold
+switch `tah_switch` with its 0.65 pF boost capacitor and the 2 pF hold
 capacitor `tah_hold`. A clock model made from the project's RTL makes trk,
 hld and ben, and a noise source in series with the input adds kT/C noise, so
 one record gives SFDR, SNDR, supply current and the clock gap together.
@@ -103,30 +103,41 @@ cannot find in the window.
 
 The full-length deck with the noise source at zero gives figures that
 repeat exactly, so it shows what a change of the circuit does. The table
-gives the nine points of
-`signoff sim signoff/tah.toml fft --schematic -j 4 -D fft_deck=fft_full_quiet`
-on the schematic of commit 3b5fe53, with the junction-free precharge and a
-1.2 pF boost capacitor, beside the same command on commit 3c596ee, whose
-precharge PMOS had its n-well on the top plate and a 1.6 pF boost
-capacitor.
+gives the twelve points of
+`signoff sim signoff/tah.toml fft --schematic -j 8 -D fft_deck=fft_full_quiet`
+on a scratch copy of the work tree of commit 3d7821c, whose schematic is the
+same netlist, with the NMOS precharge and a 0.65 pF boost capacitor. Beside
+it are the nine points of the same command on commit 3b5fe53, with the
+floating-well precharge and a 1.2 pF boost capacitor.
 
-| Point | sfdr_db | sndr_db | idd_ua | sfdr_db, 3c596ee | idd_ua, 3c596ee |
+| Point | sfdr_db | sndr_db | idd_ua | sfdr_db, 3b5fe53 | idd_ua, 3b5fe53 |
 |---|---|---|---|---|---|
-| tt, -40 C | 82.340 | 82.227 | 12.051 | 84.218 | 12.618 |
-| tt, 27 C | 81.170 | 81.102 | 11.837 | 82.936 | 12.289 |
-| tt, 125 C | 79.588 | 79.509 | 11.945 | 81.005 | 12.291 |
-| ss, -40 C | 82.308 | 82.244 | 11.747 | 84.352 | 12.371 |
-| ss, 27 C | 81.047 | 80.993 | 11.600 | 82.945 | 12.113 |
-| ss, 125 C | 79.375 | 79.316 | 11.761 | 81.022 | 12.171 |
-| ff, -40 C | 82.123 | 81.988 | 12.414 | 83.679 | 12.929 |
-| ff, 27 C | 81.049 | 80.955 | 12.126 | 82.773 | 12.523 |
-| ff, 125 C | 79.543 | 79.439 | 12.179 | 80.761 | 12.463 |
+| tt, -40 C | 84.190 | 83.987 | 14.539 | 82.340 | 12.051 |
+| tt, 27 C | 83.018 | 82.854 | 15.040 | 81.170 | 11.837 |
+| tt, 125 C | 81.203 | 81.017 | 15.817 | 79.588 | 11.945 |
+| ss, -40 C | 84.338 | 84.209 | 14.984 | 82.308 | 11.747 |
+| ss, 27 C | 83.087 | 82.961 | 15.493 | 81.047 | 11.600 |
+| ss, 125 C | 81.171 | 81.017 | 16.278 | 79.375 | 11.761 |
+| ff, -40 C | 83.904 | 83.649 | 14.109 | 82.123 | 12.414 |
+| ff, 27 C | 82.840 | 82.632 | 14.603 | 81.049 | 12.126 |
+| ff, 125 C | 81.030 | 80.793 | 15.373 | 79.543 | 12.179 |
+| ss_rc_low, -40 C | 82.574 | 82.406 | 13.761 | | |
+| ss_rc_low, 27 C | 81.457 | 81.294 | 14.235 | | |
+| ss_rc_low, 125 C | 79.787 | 79.628 | 14.970 | | |
 
-clock_gap_ns was 6.25 at every point. The worst point is now ss and 125 C,
-13.4 dB over the sfdr row. The precharge n-well follows the top plate in
-track and draws its charge from the boost capacitor, which costs 1.2 to 2.0
-dB against commit 3c596ee. doc/attempts.md gives the attempts and the boost
-capacitor sweep.
+clock_gap_ns was 6.25 at every point. The worst point is ss_rc_low and
+125 C, 13.8 dB over the sfdr row, and 78.166 dB with the stand-ins of
+doc/attempts.md. The NMOS precharge has no well that follows the top plate,
+so sfdr gains 1.6 to 2.0 dB at the points both designs ran. The booster
+adds 2.5 to 4.5 uA of supply current, mostly the charge that its kicks and
+clamps move each sample.
+
+The fft record starts at the tenth sample. The booster reaches full swing
+in four hold phases at most on the schematic and six with the stand-ins
+(doc/attempts.md), so each record is taken after the start. In the
+64-sample deck with the noise at zero the top plate rose by 4.3 mV over the
+record at ss_rc_low and -40 C, and by 7.8 mV with the stand-ins, the most of
+the eight points run. Issue 31 measures the start over 2 ms.
 
 Commit 3c596ee was itself the first with junction areas on every MOS. On
 its schematic the areas cost 4.5 to 5.7 dB of sfdr and added 1.2 to 1.7 uA
@@ -137,27 +148,25 @@ stalled at 21.4998 us, as the next section but one tells.
 ### Draws at the worst point
 
 One CI-length run carries one draw of the noise source. Six runs of
-`signoff sim signoff/tah.toml fft --schematic --corner ss --at temp=125`
-on the schematic of commit 3b5fe53 gave the figures below.
+`signoff sim signoff/tah.toml fft --schematic --corner ss_rc_low --at temp=125`
+on the scratch copy of commit 3d7821c gave the figures below.
 
 | Figure | Least | Greatest | Mean | Standard deviation | Least less the row |
 |---|---|---|---|---|---|
-| sfdr_db | 77.955 | 80.403 | 79.56 | 0.90 | 11.96 dB |
-| sndr_db | 76.860 | 78.609 | 78.03 | 0.65 | 14.86 dB |
-| idd_ua | 11.696 | 11.696 | 11.696 | 0 | 288.3 uA |
+| sfdr_db | 77.895 | 79.995 | 79.32 | 0.77 | 11.90 dB |
+| sndr_db | 76.638 | 77.901 | 77.45 | 0.51 | 14.64 dB |
+| idd_ua | 14.923 | 14.923 | 14.923 | 0 | 285.1 uA |
 
-The second harmonic sits near -79 dBc, well above the noise in its bin, so
-a draw moves sfdr by about a dB. Four standard deviations are 3.6 dB of
-sfdr and 2.6 dB of sndr, so every draw keeps the margin of DR-37 on the
-schematic. clock_gap_ns does not depend on the noise and was 6.25 in every
-draw. The extracted netlist, which DR-37 holds to 76 dB of sfdr and 66 dB
-of sndr, waits for the layout.
+Four standard deviations are 3.1 dB of sfdr and 2.0 dB of sndr, so every
+draw keeps the margin of DR-37 on the schematic. clock_gap_ns does not
+depend on the noise and was 6.25 in every draw. The extracted netlist,
+which DR-37 holds to 76 dB of sfdr and 66 dB of sndr, waits for the layout.
 
-The fault copy of `tests/faults/boost_cap_tenth.patch` is closest to the
-row at ss and -40 C. Six draws there gave sfdr from 59.526 to 59.584 dB,
-a standard deviation of 0.023 dB, so it misses the row by 6.4 dB, over 250
-of its own standard deviations and seven of the design's. doc/attempts.md
-gives the copy at all nine points.
+The fault copy of `tests/faults/boost_cap_tenth.patch` cuts the 0.65 pF
+boost capacitor to a tenth of its area. It gave sfdr from 7.0 to 37.7 dB
+with the CI deck at the twelve points, and 37.843 dB with the noise at zero
+at ff and 125 C, its closest point, so it misses the row by 28 dB
+(doc/attempts.md).
 
 ### Turn-off instant against the input
 
@@ -290,7 +299,17 @@ agree to 2e-10 dB.
 ### Supply current by hand
 
 This compares the charge that one sample period draws from vdd with
-`idd_ua` of run A, which is 1084.0 fC a period.
+`idd_ua` of run A, which is 1084.0 fC a period. Run A is of an earlier
+schematic, whose PMOS precharge had its n-well on the top plate and a
+1.6 pF boost capacitor, so the count names its devices.
+
+The NMOS precharge of commit 3d7821c adds the booster. Each kick driver
+swings its kick MIM, in series with the node behind it, through 3.3 V once
+a sample. At tt that is about 46 fF for pg (XCKA 83.2 fF against XCGA
+75.6 fF and about 24 fF of transistor load) and 40 fF for pgb, so the two
+draw about 86 fF x 3.3 V x 10 MHz = 2.8 uA. The full-length runs of
+"Results on the schematic" give 2.5 to 4.5 uA more than the design before
+it at the same points, which also differs in its precharge path.
 
 The hand figures take the gate oxide of the kit's models, 2.98 fF/um2 for
 `nfet_g5v0d10v5` (11.6 nm) and 2.94 fF/um2 for `pfet_g5v0d10v5` (11.75 nm),

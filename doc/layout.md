@@ -14,6 +14,7 @@ takes its sizes as parameters in nm on the 5 nm grid and raises
 | `mos.py` | `draw_mos(cell, kind, width, length, fingers, dummies=True, shields=False)`, `junction_areas(width, fingers, dummies=True)` | an `nfet_g5v0d10v5` (`kind="n"`) or `pfet_g5v0d10v5` (`kind="p"`), and the drain and source areas and perimeters it draws |
 | `rings.py` | `substrate_ring(cell, hole)`, `nwell_ring(cell, hole)` | a closed p+ ring, or a closed n+ ring in n-well |
 | `mim.py` | `draw_mim_unit(cell, side, x, y)`, `draw_mim_array(cell, side, columns, rows, gap)` | `cap_mim_m3_1` units and arrays |
+| `wells.py` | `draw_pmos_in_well(cell, width, length, fingers)`, `nwell_extent(cell)`, `pmos_well_extent(width, length, fingers)` | a PMOS in its closed n+ ring with hvi over the well, and the merged n-well's area and perimeter, which size the stand-in of the top-plate switch's well. The drawing has not been through DRC or LVS |
 
 ## Transistors
 

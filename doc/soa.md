@@ -21,7 +21,7 @@ terminal nets, writes the deck `soa.sp` into the run folder around
 | supply | vdd ramped from 0 V to the corner's vdd in 50 ns |
 | reset | held from power-up to 1209 ns, so that ben stays low for more than 1 us |
 | clock | the RTL clock model of the fft bench, trk, hld and ben swinging from 0 V to vdd |
-| input | 1.65 V through power-up and reset, then stepping in 5 ns, 12 ns into each hold phase, to 2.65 V in even sample periods and 0.65 V in odd ones |
+| input | 1.65 V through power-up and reset, then stepping in 5 ns, 12 ns after each sample boundary, to 2.65 V in even sample periods and 0.65 V in odd ones. That is 12 ns into each hold phase, and 5.75 ns into the first after a restart, which starts one tick late |
 | events | ten stops and resets, listed below, each followed by a restart three periods later |
 | length | 6806 ns |
 | saved | the voltage of every net on a MOS terminal and of the pins |
@@ -104,7 +104,7 @@ Lines that begin with `note:` follow the figures.
 | not judged | the count of each kind of element left out |
 
 Devices are named by their place in the hierarchy, such as
-`xdut.xswitch.xpc`. The extracted netlist renumbers devices, so after
+`xdut.xswitch.xpr1`. The extracted netlist renumbers devices, so after
 extraction a note names the extracted device.
 
 ## Running it
@@ -121,37 +121,50 @@ ngspice log `soa_ngspice.txt` and `command.log`, where the notes are.
 
 ## Results on the schematic
 
-The nine points of `signoff sim signoff/tah.toml soa --schematic -j 8` on
-the schematic of commit 3b5fe53 gave the figures below, beside those of
-the landed design of commit 3c596ee, whose precharge PMOS had its n-well
-on the top plate.
+The twelve points of `signoff sim signoff/tah.toml soa --schematic -j 8`
+on a scratch copy of the work tree of commit 3d7821c, whose schematic is
+the same netlist, gave the figures below. The two columns on the right come
+from one run of `make probe-stand-ins` on the same schematic.
 
-| Point | margin_v | forward_v | margin_v, 3c596ee | forward_v, 3c596ee |
-|---|---|---|---|---|
-| tt, -40 C | 0.8978 | 0.3581 | 1.4886 | 1.1486 |
-| tt, 27 C | 1.0276 | 0.3330 | 1.4954 | 1.0480 |
-| tt, 125 C | 1.2484 | 0.3361 | 1.5127 | 0.8781 |
-| ss, -40 C | 0.8349 | 0.3548 | 1.4802 | 1.1546 |
-| ss, 27 C | 0.9767 | 0.3384 | 1.4873 | 1.0562 |
-| ss, 125 C | 1.1657 | 0.3440 | 1.5050 | 0.8872 |
-| ff, -40 C | 0.9632 | 0.3596 | 1.4967 | 1.1425 |
-| ff, 27 C | 1.0845 | 0.3293 | 1.5035 | 1.0378 |
-| ff, 125 C | 1.3161 | 0.3300 | 1.5220 | 0.8692 |
+| Point | margin_v | forward_v | pg_peak_v | pgb_peak_v | boost_steady_v | boost_first_v | margin_v, stand-ins | forward_v, stand-ins |
+|---|---|---|---|---|---|---|---|---|
+| tt, -40 C | 0.2453 | 0.3244 | 4.7252 | 4.7547 | 2.8242 | 1.9815 | 0.2771 | 0.3244 |
+| tt, 27 C | 0.3033 | 0.3330 | 4.6957 | 4.6967 | 2.8185 | 1.9262 | 0.3245 | 0.3330 |
+| tt, 125 C | 0.3467 | 0.3361 | 4.6527 | 4.6533 | 2.8088 | 1.7698 | 0.3657 | 0.3361 |
+| ss, -40 C | 0.2183 | 0.3277 | 4.7744 | 4.7817 | 2.8640 | 1.7692 | 0.2371 | 0.3277 |
+| ss, 27 C | 0.2452 | 0.3384 | 4.7479 | 4.7548 | 2.8633 | 1.6152 | 0.2609 | 0.3384 |
+| ss, 125 C | 0.2763 | 0.3440 | 4.7070 | 4.7237 | 2.8530 | 1.4232 | 0.2935 | 0.3440 |
+| ff, -40 C | 0.3024 | 0.3272 | 4.6682 | 4.6976 | 2.7703 | 2.1156 | 0.3189 | 0.3281 |
+| ff, 27 C | 0.3259 | 0.3289 | 4.6372 | 4.6741 | 2.7653 | 2.1530 | 0.3517 | 0.3289 |
+| ff, 125 C | 0.4015 | 0.3316 | 4.5932 | 4.5985 | 2.7565 | 2.0962 | 0.4226 | 0.3311 |
+| ss_rc_low, -40 C | 0.2435 | 0.3277 | 4.7313 | 4.7565 | 2.7212 | 1.7819 | 0.2797 | 0.3277 |
+| ss_rc_low, 27 C | 0.2756 | 0.3384 | 4.7108 | 4.7244 | 2.7556 | 1.7403 | 0.2976 | 0.3384 |
+| ss_rc_low, 125 C | 0.3142 | 0.3440 | 4.6732 | 4.6858 | 2.7457 | 1.5958 | 0.3326 | 0.3440 |
 
-Both rows pass at every point. The least margin is XPX, the keeper of the
-precharge gate, from its gate on the bottom plate to its body, the
-precharge n-well, 4.17 V against 5.0 V at 4.650 us at ss and -40 C. There
-the n-well still sits near the top plate's level of the last track phase
-while the bottom plate is already at vss.
+Both rows pass at every point. The least margin is on the gate-to-body
+pair of XKA, whose gate is pgb, 4.7817 V against 5.0 V at ss and -40 C.
+The margin is set by the kick of the booster, and doc/attempts.md gives the
+trade between it and the start-up. The stand-ins on pg and pgb lower the
+kick, so the margin grows with them.
 
-The largest forward bias comes at power-up, 23 ns into the run at ff and
--40 C, where vdd leads the precharge n-well by 0.36 V across the source of
-XWV. Below about 1 V of vdd no device conducts, and the well follows vdd
-only through its MIM to vdd and through the top plate, which the bottom
-plate's MIM to vdd lifts. After power-up the largest forward bias is
-0.344 V, at ss and 125 C, where the inverter output bend rises above vdd
-as ben falls in a reset, across the drain of XFP. doc/attempts.md gives
-the attempts that led here.
+The largest forward bias, 0.344 V at ss and 125 C, is the output of the
+inverter that delays ben, bend, rising above vdd as ben falls in a reset,
+across the drain of XFP. It is the same as before the NMOS precharge. The
+largest forward bias on the precharge's own devices is 0.3316 V, at ff and
+125 C, where the middle node of the PMOS stack of the pgb driver, XIBP1,
+rises above vdd. The kick nodes swing from about -0.21 V to 3.38 V. In the stretch before the
+first ben rise the largest is 0.3272 V, at XTG at t = 0 at ff and -40 C, in
+the unpowered state below.
+
+`boost_first_v` is the first track phase after power-up at every point.
+The booster starts there from the levels that the floors give pg and pgb,
+and needs four hold phases to reach full swing at -40 C (doc/attempts.md).
+After every stop and reset the first track phase has a full boost, within
+0.074 V of `boost_steady_v` at every point, since the kick node falls with
+ben and rises with the first hld. At ss_rc_low and -40 C with the
+stand-ins the booster takes six hold phases, so `boost_steady_v`, read in
+the fourth track phase, is read before full swing there (2.5432 V against
+2.68 to 2.73 V at full swing in the fft probe).
 
 ### The unpowered operating point
 
@@ -200,7 +213,7 @@ a budget of the architecture.
 | Capacitor | Nets | Value | Origin |
 |---|---|---|---|
 | CTOPWIRE | top to vss | 6 fF | wiring of the boost capacitor's top plate, the architecture's budget |
-| CTOPWELL | top to vss | 3.89 fF | n-well of the top-plate switch XTG, 32.41 um2 as drawn by `simtah.layout.wells.pmos_well_extent(3000, 500, 1)`, at the 120 aF/um2 that Magic extracts for n-well |
+| CTOPWELL | top to vss | 3.89 fF | n-well of the top-plate switch XTG, 32.41 um2 as drawn by `simtah.layout.wells.pmos_well_extent(3000, 500, 1)`, at 120 aF/um2, the n-well area capacitance of Magic's sky130A tech file, which has no perimeter term for n-well |
 | CPGLOAD | pg to vss | 5 fF | lower plate of the kick capacitor XCKA and the wiring of pg (DR-53 of the design review) |
 | CPGBLOAD | pgb to vss | 5 fF | lower plate of the kick capacitor XCKB and the wiring of pgb |
 
@@ -230,3 +243,7 @@ The soa bench counts the stand-ins among the capacitors it does not judge.
 When a device on the top plate, pg or pgb changes size, you change the
 stand-in that comes from it in `benches/stand_ins.spice` and run the probe
 again.
+
+The figures of the design with the stand-ins are in the results table
+above, and its fft figures and the boost capacitor sweep with them in
+doc/attempts.md.
