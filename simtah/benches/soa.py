@@ -270,7 +270,10 @@ def describe(worst, what):
 
 
 def finite_wave(nodes, net):
-    """Return the wave of one net; raise ValueError when it is absent or holds a value that is not a number."""
+    """Return the wave of one net.
+
+    Raises ValueError when the net is absent or holds a value that is not a number.
+    """
     values = soa.voltage(nodes, net)
     if not np.all(np.isfinite(values)):
         raise ValueError(f"the wave of net '{net}' holds a value that is not a number")

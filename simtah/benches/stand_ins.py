@@ -134,12 +134,12 @@ def clear(folder):
         with path.open() as handle:
             first = handle.readline().rstrip("\n")
         if first != MARKER:
-            raise StandInError(f"{path} was not written by {COMMAND}; remove it or choose another folder")
+            raise StandInError(f"{path} was not written by {COMMAND}. Remove it or choose another folder")
         path.unlink()
 
 
 def write_probe(folder, schematics=SCHEMATICS, stand_ins=STAND_INS):
-    """Write the probe copy of every schematic into folder; return the written paths."""
+    """Write the probe copy of every schematic into folder and return the written paths."""
     folder = pathlib.Path(folder)
     schematics = pathlib.Path(schematics)
     stand_ins = pathlib.Path(stand_ins)
@@ -190,7 +190,7 @@ def parser():
 
 
 def main(argv=None):
-    """Write the probe copy; return 0, or 1 when it cannot be made."""
+    """Write the probe copy and return 0, or 1 when it cannot be made."""
     arguments = parser().parse_args(argv)
     try:
         write_probe(arguments.folder, arguments.schematics, arguments.stand_ins)

@@ -201,6 +201,22 @@ limit (5.01 V against 4.99 V on a gate pair, 10.51 V against 10.49 V on a
 drain pair, 0.41 V against 0.39 V of forward bias for each kind) and the
 inputs that must fail.
 
+The booster's figures were compared once by hand and with a second bench.
+At tt and 27 C the soa bench gives `boost_steady_v` 2.8185 V with vin at
+0.65 V, and the voltage across the boost capacitor at the same instant is
+the same within 0.1 mV. By hand, the top plate's 3.29 V at the end of hold
+is shared with about 85 fF of gate network (about 40 fF of channel in the
+switch, XBT, XBL and XXB, 18 fF of overlap, 20 fF of junctions on the gate
+and the top plate, and 4 fF of XTG's gate), and the network's charge at
+vin 0.65 V comes from the boost capacitor too, so the boost is
+3.29 x 650 / 735 - 85 x 0.65 / 735 = 2.83 V. The fft probe of the same
+schematic gave 2.775 to 2.800 V, 1 ns before each trk fall, at tt and
+125 C, where the soa bench gives 2.8088 V. For `pg_peak_v`, the kick MIM of
+pg at ss (95.5 fF) against the node MIM (87.0 fF) and about 24 fF of
+transistor load gives a kick of 0.4625 of 3.3 V by hand, so pg would peak
+at 4.83 V unclamped, against 4.846 V from the soa bench with the clamps
+taken out at ss and -40 C.
+
 ## Stand-in probe
 
 The layout of `tah_switch` does not exist yet, and its extraction will add
