@@ -55,8 +55,9 @@ of this page.
 ## How attempts 19 to 31 ran
 
 Each attempt ran in a scratch copy of the work tree with its schematic, and
-the copies are not kept. Attempts 19 to 30 had the boost capacitor at
-1.2 pF, w = 24.34 um, and no stand-ins. Attempts 24 to 30 carried a
+the copies are not kept. Every attempt had the main switch of four 5.5 um
+fingers and the clock with hld one tick after ben. Attempts 19 to 30 had
+the boost capacitor at 1.2 pF, w = 24.34 um, and no stand-ins. Attempts 24 to 30 carried a
 perimeter slip of 0.8 um on the four PMOS lines of the kick drivers, which
 the junction test caught and which attempt 31 has corrected. Attempt 31 is
 the design of commit 3d7821c, whose schematic is the same netlist.
