@@ -8,8 +8,6 @@ PORTS = ["vin", "gate", "vout", "vss"]
 # Sizes in nm; the fft bench will set the switch size for SFDR
 DEFAULTS = {"width": 5000, "length": 500, "fingers": 8, "shields": True}
 
-# Room between the device and the ring for metal spacing
-MARGIN = 300
 ESCAPE_WIDTH = 1000
 PIN_LENGTH = 1000
 
@@ -22,9 +20,7 @@ def build(width=DEFAULTS["width"], length=DEFAULTS["length"], fingers=DEFAULTS["
     mos = draw_mos(cell, "n", width, length, fingers, shields=shields)
 
     # Ring: at least the kit's tap clearance from diffusion
-    left, bottom, right, top = mos.outline
-    clearance = max(tech.RING_CLEARANCE, MARGIN)
-    hole = (left - clearance, bottom - MARGIN, right + clearance, top + MARGIN)
+    hole = rings.hole_around(mos.outline)
     outer = rings.substrate_ring(cell, hole)
     frame = (outer[0] - tech.HVI_ENCLOSURE, outer[1] - tech.HVI_ENCLOSURE,
              outer[2] + tech.HVI_ENCLOSURE, outer[3] + tech.HVI_ENCLOSURE)

@@ -15,6 +15,21 @@ def ring_sides(hole, width):
     ]
 
 
+# Room between a device and its ring for metal spacing, in nm
+DEVICE_MARGIN = 300
+
+
+def hole_around(outline, margin=DEVICE_MARGIN):
+    """Return the hole of a ring around a device outline.
+
+    The hole keeps margin beyond the outline above and below, and at least
+    the kit's tap clearance from the diffusion on the sides.
+    """
+    left, bottom, right, top = outline
+    clearance = max(tech.RING_CLEARANCE, margin)
+    return (left - clearance, bottom - margin, right + clearance, top + margin)
+
+
 def _draw_ring(cell, hole, implant, implant_enclosure):
     """Draw tap, implant, cuts, li and metal 1 of a ring around hole."""
     left, bottom, right, top = hole

@@ -8,9 +8,6 @@ from simtah.layout import rings, shapes, tech
 from simtah.layout.mos import draw_mos
 from simtah.layout.shapes import LayoutError
 
-# Room between the device and the ring, as in tah_main_switch
-MARGIN = 300
-
 
 @dataclass(frozen=True)
 class WellExtent:
@@ -24,17 +21,14 @@ def draw_pmos_in_well(cell, width, length, fingers, dummies=True):
     """Draw a thick-oxide PMOS inside a closed n+ ring in n-well.
 
     Sizes are in nm, as draw_mos takes them. The ring keeps the kit's tap
-    clearance from the diffusion on the sides and MARGIN beyond the
-    device's outline above and below, and hvi covers the whole n-well.
+    clearance from the diffusion on the sides and rings.DEVICE_MARGIN beyond
+    the device's outline above and below, and hvi covers the whole n-well.
     Returns the drawn Mos and the n-well box.
     """
     mos = draw_mos(cell, "p", width, length, fingers, dummies=dummies)
 
     # Place the ring around the outline
-    left, bottom, right, top = mos.outline
-    clearance = max(tech.RING_CLEARANCE, MARGIN)
-    hole = (left - clearance, bottom - MARGIN, right + clearance, top + MARGIN)
-    well = rings.nwell_ring(cell, hole)
+    well = rings.nwell_ring(cell, rings.hole_around(mos.outline))
 
     # Cover the well with the thick-oxide marker
     shapes.box(cell, tech.HVI, *well)
