@@ -87,6 +87,20 @@ def test_a_garbled_stand_in_fails(tmp_path, line):
         stand_ins.write_probe(tmp_path / "probe", stand_ins.SCHEMATICS, path)
 
 
+def test_the_least_positive_value_is_taken(tmp_path):
+    print("reading 0.001 fF, just past the zero that fails")
+    path = write_stand_ins(tmp_path, "* Stand-ins\nCPG pg vss 0.001f\n")
+    _, capacitors = stand_ins.read_stand_ins(path)
+    assert capacitors == [("CPG", "pg", "vss")]
+
+
+def test_a_name_given_twice_fails(tmp_path):
+    print("naming CPG twice, the second time in lower case")
+    path = write_stand_ins(tmp_path, "* Stand-ins\nCPG pg vss 5f\ncpg pgb vss 5f\n")
+    with pytest.raises(StandInError, match="named twice"):
+        stand_ins.read_stand_ins(path)
+
+
 def test_a_stand_in_on_an_unknown_net_fails(tmp_path):
     print("naming net pgx, which tah_switch does not have")
     path = write_stand_ins(tmp_path, "* Stand-ins\nCPG pg vss 5f\nCPGX pgx vss 5f\n")
