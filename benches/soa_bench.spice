@@ -1,15 +1,13 @@
-* Body of the soa bench
-* The including deck, which python -m simtah.benches.soa writes, gives the
-* kit header, the netlist of tah, the model tah_clock, the input and the
-* pins rst_a and run_a from its table of events, and the control section.
+* Body of the soa and start-up benches
+* The including deck, which python -m simtah.benches.soa or
+* python -m simtah.benches.startup writes, gives the kit header, the netlist
+* of tah, the model tah_clock, the supply, the input, the pins rst_a and
+* run_a, and the control section.
 * The clock puts every fall of trk 0.2 ns before a whole multiple of 100 ns,
 * as in the fft bench, once reset is released 9 ns past a whole multiple.
 
 * Block under test
 xdut vin vout trk hld ben vdd 0 tah
-
-* Supply ramped from 0 V in 50 ns
-vdd vdd 0 pwl(0 0 50n {vdd})
 
 * Master clock, 160 MHz, rising edges 0.2 ns before whole multiples of 6.25 ns
 vclock_control clock_control 0 dc 0
@@ -24,7 +22,7 @@ aclock_out [trk_d hld_d ben_d] [trk hld ben] clock_out
 .model clock_out dac_bridge(out_low=0 out_high={vdd} t_rise=0.1n t_fall=0.1n)
 
 * Transient settings of the fft bench, with gmin lowered from 1e-12 to
-* 1e-15 S. ngspice puts gmin across every junction, and with vdd at 0 V at
-* -40 C those conductances, not the junctions, set the operating point. At
-* 1e-12 S they held the p-well 0.47 V above node x at t = 0 (doc/soa.md).
+* 1e-15 S. ngspice puts gmin across every junction, and at -40 C those
+* conductances, not the junctions, set the level of a net that only leakage
+* holds, such as the floors of pg and pgb (doc/soa.md).
 .options method=gear reltol=1e-6 abstol=1e-8 chgtol=1e-12 gmin=1e-15

@@ -17,6 +17,12 @@ EDGE_SHIFT = -0.2
 # Least distance of a pin edge from a master clock edge, in ns
 CLEARANCE = 0.5
 
+# Floor levels of the booster's nodes, in V
+FLOORS = {"xdut.xswitch.pg": 1.98, "xdut.xswitch.pgb": 1.99}
+
+# Start of the restart from the floors on the main run's time axis, in ns
+RESTART_START = soa.FIRST_RELEASE - soa.RESTART_RELEASE
+
 # Kick of the synthetic booster and boost of the synthetic switch gate, in V
 KICK = 1.45
 BOOST = 3.0
@@ -29,15 +35,22 @@ def value_at(points, instant):
     return float(np.interp(instant, times, values))
 
 
-def clock_changes():
+def steady_points():
+    """Return the pin points of a run with one reset release and no events, on the main run's axis."""
+    reset = [(0.0, 0), (soa.FIRST_RELEASE, 0), (soa.FIRST_RELEASE + soa.EDGE, "{vdd}")]
+    return {"vin": soa.pin_points()["vin"], "rst_a": reset, "run_a": [(0.0, "{vdd}")]}
+
+
+def clock_changes(points=None, stop=None):
     """Return (ns, trk, hld, ben) at each change, from a model of rtl/tah_clock.v.
 
     The model steps the registers at each master clock edge and clears them
     when reset falls, as the RTL does. hld rises only at an edge that finds
-    ben already high, so after a restart it comes one tick after ben.
+    ben already high, so after a restart it comes one tick after ben. The
+    points and stop are those of the main run unless given.
     """
-    points = soa.pin_points()
-    stop = soa.stop_time()
+    points = points or soa.pin_points()
+    stop = stop or soa.stop_time()
     reset = points["rst_a"]
     falls = [reset[index + 1][0] for index in range(len(reset) - 1)
              if reset[index][1] == "{vdd}" and reset[index + 1][1] == 0]
@@ -62,16 +75,18 @@ def clock_changes():
     return changes
 
 
-def model_nodes(step=0.25):
+def model_nodes(step=0.25, points=None, start=0.0, stop=None):
     """Return pin waves of the model on a grid of step ns, as soa.node_waves gives them."""
-    grid = np.arange(0.0, soa.stop_time() + step, step)
-    changes = clock_changes()
+    points = points or soa.pin_points()
+    stop = stop or soa.stop_time()
+    grid = np.arange(start, stop + step, step)
+    changes = clock_changes(points, stop)
     starts = np.array([change[0] for change in changes])
     index = np.searchsorted(starts, grid, side="right") - 1
     nodes = {"time": grid * 1e-9}
     for column, pin in enumerate(("trk", "hld", "ben"), 1):
         nodes[pin] = VDD * np.array([change[column] for change in changes], dtype=float)[index]
-    points = soa.pin_points()["vin"]
+    points = points["vin"]
     nodes["vin"] = np.interp(grid, [time for time, _ in points], [value for _, value in points])
     return nodes
 
@@ -84,14 +99,14 @@ def model_track_phases():
     return list(zip(rises, falls))
 
 
-def booster_nodes(step=0.25):
+def booster_nodes(step=0.25, points=None, start=0.0, stop=None):
     """Return the model's waves with the precharge gate, its twin and the switch gate added.
 
     pg is kicked by KICK above vdd while hld is high and pgb while ben is
     high and hld low. The switch gate sits BOOST above vin in every track
     phase and at 0 V elsewhere.
     """
-    nodes = model_nodes(step)
+    nodes = model_nodes(step, points, start, stop)
     hold = nodes["hld"] > VDD / 2
     nodes[soa.PRECHARGE_GATE] = VDD + KICK * hold
     nodes[soa.PRECHARGE_TWIN] = VDD + KICK * ((nodes["ben"] > VDD / 2) & ~hold)
@@ -201,6 +216,20 @@ def test_track_first_after_a_resume_fails():
     after = (nodes["time"] >= event.resume * 1e-9) & (nodes["time"] <= (event.resume + 37.5) * 1e-9)
     nodes["trk"][after], nodes["hld"][after] = nodes["hld"][after], nodes["trk"][after].copy()
     with pytest.raises(ValueError, match="expected hld first"):
+        soa.check_events(nodes, VDD)
+
+
+@pytest.mark.parametrize("lead, fails", [(3.5, True), (2.5, False)], ids=["hld 3.5 ns early", "hld 2.5 ns early"])
+def test_hold_with_ben_after_a_resume_fails(lead, fails):
+    nodes = model_nodes(step=0.05)
+    event = soa.EVENTS[2]
+    rise = event.resume + TICK
+    print(f"hld rising {lead} ns after the resume of {event.name}, {TICK - lead:.2f} ns before its tick")
+    nodes["hld"][(nodes["time"] >= (rise - lead) * 1e-9) & (nodes["time"] < rise * 1e-9)] = VDD
+    if fails:
+        with pytest.raises(ValueError, match="expected ben alone"):
+            soa.check_events(nodes, VDD)
+    else:
         soa.check_events(nodes, VDD)
 
 
@@ -357,10 +386,17 @@ def test_deck_includes_the_header_netlist_and_body(tmp_path):
 
 # Runs that fail on the way
 
-TAH = """.subckt tah vin vout trk hld ben vdd vss
+TAH = """.subckt tah_switch vdd vss
+XK pg vdd pgb vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5
+.ends tah_switch
+.subckt tah vin vout trk hld ben vdd vss
 XM1 vout trk vin vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5
+xswitch vdd vss tah_switch
 .ends tah
 """
+
+# Nets of TAH below the bench
+TAH_NETS = ["vin", "vout", "trk", "vdd", "xdut.xswitch.pg", "xdut.xswitch.pgb"]
 
 
 def prepared(tmp_path):
@@ -381,7 +417,7 @@ def run_figures(folder, root):
 
 def test_run_that_writes_no_waveform_fails(tmp_path, monkeypatch):
     folder, root = prepared(tmp_path)
-    monkeypatch.setattr(soa, "run_ngspice", lambda folder: None)
+    monkeypatch.setattr(soa, "run_ngspice", lambda folder, *names: None)
     print("ngspice stood in by a step that writes nothing")
     with pytest.raises(OSError):
         run_figures(folder, root)
@@ -393,7 +429,7 @@ def test_run_that_writes_a_truncated_waveform_fails(tmp_path, monkeypatch):
     waves.update({f"v({net})": np.zeros(3) for net in ("vin", "vout", "trk", "vdd")})
     path = write_raw(folder / soa.RAW, waves)
     path.write_bytes(path.read_bytes()[:-20])
-    monkeypatch.setattr(soa, "run_ngspice", lambda folder: None)
+    monkeypatch.setattr(soa, "run_ngspice", lambda folder, *names: None)
     print("ngspice stood in by a step that leaves a cut waveform")
     with pytest.raises(ValueError, match="data block holds"):
         run_figures(folder, root)
@@ -404,7 +440,7 @@ def test_run_that_ends_early_fails(tmp_path, monkeypatch):
     waves = {"time": np.array([0.0, 1e-9, 2e-9])}
     waves.update({f"v({net})": np.zeros(3) for net in ("vin", "vout", "trk", "hld", "ben", "vdd")})
     write_raw(folder / soa.RAW, waves)
-    monkeypatch.setattr(soa, "run_ngspice", lambda folder: None)
+    monkeypatch.setattr(soa, "run_ngspice", lambda folder, *names: None)
     print("ngspice stood in by a step that stops at 2 ns")
     with pytest.raises(ValueError, match="the transient ends at"):
         run_figures(folder, root)
@@ -429,21 +465,450 @@ def test_ngspice_failure_is_reported(tmp_path, control, message):
         soa.run_ngspice(str(tmp_path))
 
 
-def test_command_prints_every_figure_of_a_synthetic_run(tmp_path, monkeypatch, capsys):
-    folder, root = prepared(tmp_path)
-    nodes = booster_nodes()
-    nodes["vout"] = nodes["vin"]
-    nodes["vdd"] = np.full_like(nodes["time"], VDD)
-    write_raw(folder / soa.RAW, {name if name == "time" else f"v({name})": values for name, values in nodes.items()})
-    monkeypatch.setattr(soa, "run_ngspice", lambda folder: None)
+def raw_waves(nodes, delay=0.0):
+    """Return nodes as raw file vectors, with time moved delay ns later."""
+    waves = {name if name == "time" else f"v({name})": values for name, values in nodes.items()}
+    waves["time"] = nodes["time"] + delay * 1e-9
+    return waves
+
+
+def restart_nodes(step=0.25):
+    """Return the model's waves of the restart from the floors, on the main run's time axis."""
+    return booster_nodes(step, steady_points(), RESTART_START, soa.boundary(soa.RESTART_PERIODS))
+
+
+def floor_log(levels):
+    """Return the lines that the floor deck prints for {net: level}."""
+    return "".join(f"floor {net} = {level}\n" for net, level in levels.items())
+
+
+def synthetic_run(folder, main_nodes=None, restart=None, floors=(1.98, 1.99)):
+    """Write the main waveform, the floor log and the restart waveform that ngspice would leave."""
+    main_nodes = main_nodes or booster_nodes()
+    restart = restart or restart_nodes()
+    for nodes in (main_nodes, restart):
+        nodes.setdefault("vout", nodes["vin"].copy())
+        nodes.setdefault("vdd", np.full_like(nodes["time"], VDD))
+    write_raw(folder / soa.RAW, raw_waves(main_nodes))
+    levels = {"vin": 1.65, "vout": 0.1, "trk": 0.0, "vdd": VDD, "xdut.xswitch.pg": floors[0],
+              "xdut.xswitch.pgb": floors[1]}
+    (folder / soa.FLOOR_LOG).write_text(floor_log(levels))
+    write_raw(folder / soa.RESTART_RAW, raw_waves(restart, -RESTART_START))
+
+
+def run_command(folder, root, monkeypatch, capsys):
+    """Run the command with ngspice stood in by nothing and return (status, printed lines)."""
+    monkeypatch.setattr(soa, "run_ngspice", lambda folder, *names: None)
     monkeypatch.chdir(root)
     for name, value in (("DIR", folder), ("HEADER", folder / "header.spice"),
                         ("NETLIST", folder / "cells.spice"), ("VDD", VDD)):
         monkeypatch.setenv(f"SIGNOFF_{name}", str(value))
-    assert soa.main() == 0
-    lines = capsys.readouterr().out.splitlines()
-    print("ngspice stood in by the model's waves, one MOS in the netlist, printed")
+
+    # Set the test's own lines aside, then run
+    earlier = capsys.readouterr().out
+    status = soa.main()
+    captured = capsys.readouterr()
+    print(earlier + captured.err)
+    lines = captured.out.splitlines()
     print("\n".join(lines))
+    return status, lines
+
+
+def test_command_prints_every_figure_of_a_synthetic_run(tmp_path, monkeypatch, capsys):
+    folder, root = prepared(tmp_path)
+    synthetic_run(folder)
+    print("ngspice stood in by the model's waves, one MOS in the netlist")
+    status, lines = run_command(folder, root, monkeypatch, capsys)
+    assert status == 0
     names = [line.split(" = ")[0] for line in lines if " = " in line]
-    assert names == ["margin_v", "forward_v", "pg_peak_v", "pgb_peak_v", "boost_steady_v", "boost_first_v"]
+    assert names == ["margin_v", "forward_v", "pg_peak_v", "pgb_peak_v", "boost_steady_v", "boost_first_v",
+                     "boost_restart_first_v", "restart_samples", "boost_full_v"]
     assert all(line.startswith("note: ") for line in lines[len(names):])
+    assert figure(lines, "restart_samples") == 0
+    assert ("note: input to 1.65 V in 5 ns with vdd at 0 V, supply ramp 50 ns from 10 ns, first reset release "
+            "at 1.2090 us") in lines
+    assert any(line.startswith("note: restart from the floors, pg 1.9800 V and pgb 1.9900 V") for line in lines)
+
+
+@pytest.mark.parametrize("main_gate, restart_gate, main_dip, restart_dip", [
+    (4.0, 4.2, 0.30, 0.35), (4.2, 4.0, 0.35, 0.30),
+], ids=["restart worse", "power-up worse"])
+def test_figures_take_the_worse_of_both_runs(tmp_path, monkeypatch, capsys, main_gate, restart_gate, main_dip,
+                                             restart_dip):
+    folder, root = prepared(tmp_path)
+    main_nodes, restart = booster_nodes(), restart_nodes()
+    print(f"trk at {main_gate} V and vout dipping to -{main_dip} V from a dead supply, "
+          f"{restart_gate} V and -{restart_dip} V from the floors")
+    for nodes, gate, dip in ((main_nodes, main_gate, main_dip), (restart, restart_gate, restart_dip)):
+        nodes["trk"] = np.where(nodes["trk"] > VDD / 2, gate, 0.0)
+        nodes["vout"] = nodes["vin"].copy()
+        low = np.flatnonzero(nodes["trk"] < VDD / 2)
+        nodes["vout"][low[len(low) // 2]] = -dip
+    synthetic_run(folder, main_nodes, restart)
+    status, lines = run_command(folder, root, monkeypatch, capsys)
+    assert status == 0
+
+    # XM1 gate trk over its body at vss, body over vout
+    assert figure(lines, "margin_v") == pytest.approx(5.0 - 4.2, abs=1e-4)
+    assert figure(lines, "forward_v") == pytest.approx(0.35, abs=1e-4)
+    worse = "from the floors" if restart_gate > main_gate else "from a dead supply"
+    assert any(line.startswith("note: least margin") and line.endswith(f"in the run {worse}") for line in lines)
+    assert any(line.startswith("note: largest forward bias") and line.endswith(f"in the run {worse}")
+               for line in lines)
+
+
+@pytest.mark.parametrize("drop, repeat, message", [
+    ("xdut.xswitch.pgb", None, "0 levels of xdut.xswitch.pgb"),
+    (None, "vout", "2 levels of vout"),
+], ids=["pgb missing", "vout twice"])
+def test_command_with_a_bad_floor_log_fails(tmp_path, monkeypatch, capsys, drop, repeat, message):
+    folder, root = prepared(tmp_path)
+    synthetic_run(folder)
+    levels = {net: 1.0 for net in TAH_NETS if net != drop}
+    text = floor_log(levels) + (f"floor {repeat} = 1.0\n" if repeat else "")
+    (folder / soa.FLOOR_LOG).write_text(text)
+    print(f"floor log {text!r}")
+    monkeypatch.setattr(soa, "run_ngspice", lambda folder, *names: None)
+    with pytest.raises(ValueError, match=message):
+        run_figures(folder, root)
+
+
+def test_command_without_a_restart_waveform_fails(tmp_path, monkeypatch):
+    folder, root = prepared(tmp_path)
+    synthetic_run(folder)
+    (folder / soa.RESTART_RAW).unlink()
+    monkeypatch.setattr(soa, "run_ngspice", lambda folder, *names: None)
+    print("no waveform of the restart from the floors")
+    with pytest.raises(OSError):
+        run_figures(folder, root)
+
+
+@pytest.mark.parametrize("ramp", ["slow", "0", "-5"])
+def test_command_with_a_bad_ramp_fails(tmp_path, monkeypatch, capsys, ramp):
+    folder, root = prepared(tmp_path)
+    synthetic_run(folder)
+    monkeypatch.setenv("SIGNOFF_RAMP_NS", ramp)
+    print(f"supply ramp '{ramp}'")
+    status, _ = run_command(folder, root, monkeypatch, capsys)
+    assert status == 1
+
+
+# Supply ramps
+
+@pytest.mark.parametrize("ramp, delay", [
+    (10, 0), (50, 0), (50.01, 100), (150, 100), (150.01, 200), (1000, 1000), (20000, 20000),
+])
+def test_release_delay_keeps_reset_a_microsecond_past_the_ramp(ramp, delay):
+    moved_by = soa.release_delay(ramp)
+    release = soa.FIRST_RELEASE + moved_by
+    end = soa.SUPPLY_START + ramp
+    print(f"ramp {ramp} ns, schedule moved {moved_by:g} ns, reset released {release - end:.2f} ns after the ramp")
+    assert moved_by == pytest.approx(delay)
+    assert release - end >= 1000.0
+    assert moved_by % soa.PERIOD == 0
+
+
+@pytest.mark.parametrize("ramp", [0.0, -10.0])
+def test_ramp_that_is_not_positive_fails(ramp):
+    print(f"ramp {ramp} ns")
+    with pytest.raises(ValueError, match="not a positive time"):
+        soa.release_delay(ramp)
+
+
+def test_ramp_deck_moves_the_schedule(tmp_path):
+    print("writing the deck of a 1 us ramp")
+    text = open(soa.write_deck(str(tmp_path), "/project", "/run/header.spice", "/run/cells.spice",
+                               ["vin"], ramp=1000.0)).read()
+    assert "vdd vdd 0 pwl(0 0 10.0000n 0 1010.0000n {vdd})" in text
+    assert f"tran 10p {soa.stop_time() + 1000:.4f}n 0 400p" in text
+    reset = next(line for line in text.splitlines() if line.startswith("vrst "))
+    assert reset.startswith(f"vrst rst_a 0 pwl(0.0000n 0 {soa.FIRST_RELEASE + 1000:.4f}n 0 ")
+    vin = next(line for line in text.splitlines() if line.startswith("vin "))
+    first_move = soa.boundary(0) + soa.INPUT_MOVE + 1000
+    assert f"{first_move:.4f}n {soa.MIDDLE_LEVEL}" in vin
+
+
+# Floor levels
+
+def test_floor_deck_holds_reset_with_the_supply_up(tmp_path):
+    print("writing the floor deck")
+    text = open(soa.write_floor_deck(str(tmp_path), "/project", "/run/header.spice", "/run/cells.spice",
+                                     TAH_NETS)).read()
+    for line in ("vdd vdd 0 {vdd}", "vrst rst_a 0 dc 0", "op", ".include /project/benches/soa_bench.spice",
+                 'echo "floor xdut.xswitch.pg = $&v(xdut.xswitch.pg)"'):
+        assert line in text.splitlines()
+    assert "tran" not in text
+
+
+# Restart from the floors
+
+def test_restart_deck_starts_on_the_floors(tmp_path):
+    print("writing the restart deck")
+    floors = {"vin": 1.65, "vout": 0.0972, "xdut.xswitch.pg": 2.3391812, "xdut.xswitch.pgb": 2.3392}
+    text = open(soa.write_restart_deck(str(tmp_path), "/project", "/run/header.spice", "/run/cells.spice",
+                                       list(floors), floors)).read()
+    lines = text.splitlines()
+    assert ".ic v(vout)=0.0972" in lines
+    assert "+ v(xdut.xswitch.pg)=2.33918" in lines
+    assert "+ v(xdut.xswitch.pgb)=2.3392" in lines
+    assert "vdd vdd 0 {vdd}" in lines
+    assert "vrst rst_a 0 pwl(0.0000n 0 9.0000n 0 9.0100n {vdd})" in lines
+    assert "vrun run_a 0 dc {vdd}" in lines
+    assert "tran 10p 2106.0500n 0 400p" in lines
+    assert "write soa_restart.raw" in lines
+
+
+def test_restart_input_follows_the_main_run_moved_earlier():
+    vin = next(line for line in soa.restart_stimulus() if line.startswith("vin "))
+    points = soa.pin_points()["vin"]
+    moved_by = soa.RESTART_RELEASE - soa.FIRST_RELEASE
+    last = max(time for time, _ in points if time < soa.boundary(soa.RESTART_PERIODS))
+    print(f"restart input ends with the point at {last + moved_by:.4f} ns")
+    assert f"{points[1][0] + moved_by:.4f}n {points[1][1]}" in vin
+    assert vin.endswith(f"{last + moved_by:.4f}n {soa.level(soa.RESTART_PERIODS - 1)})")
+
+
+def test_model_restart_passes_its_check_and_is_full_at_once():
+    nodes = restart_nodes()
+    print("checking the model's restart")
+    soa.check_restart(nodes, VDD)
+    figure_lines, notes = soa.restart_lines(nodes, VDD, FLOORS)
+    print("\n".join(figure_lines + notes))
+    assert figure(figure_lines, "restart_samples") == 0
+    assert figure(figure_lines, "boost_restart_first_v") == pytest.approx(BOOST)
+    assert figure(figure_lines, "boost_full_v") == pytest.approx(BOOST)
+
+
+def set_restart_boosts(nodes, boosts):
+    """Set the switch gate of each restart track phase to vin plus its boost."""
+    phases = [phase for phase in model_track_phases_of(steady_points(), soa.boundary(soa.RESTART_PERIODS))
+              if phase[0] >= soa.boundary(0)]
+    for (rise, fall), value in zip(phases, boosts):
+        inside = (nodes["time"] >= rise * 1e-9) & (nodes["time"] < fall * 1e-9)
+        nodes[soa.SWITCH_GATE][inside] = nodes["vin"][inside] + value
+
+
+def model_track_phases_of(points, stop):
+    """Return (rise, fall) in ns of each track phase of the model for the given points."""
+    changes = clock_changes(points, stop)
+    rises = [instant for (instant, trk, _, _), (_, before, _, _) in zip(changes[1:], changes) if trk and not before]
+    falls = [instant for (instant, trk, _, _), (_, before, _, _) in zip(changes[1:], changes) if before and not trk]
+    return list(zip(rises, falls))
+
+
+@pytest.mark.parametrize("short, fails", [(16, False), (17, True)], ids=["full from 16", "full from 17"])
+def test_restart_full_late_fails(short, fails):
+    nodes = restart_nodes()
+    boosts = [BOOST - 0.2] * short + [BOOST] * (soa.RESTART_PERIODS - short)
+    print(f"boost 0.2 V short in the first {short} track phases of the restart")
+    set_restart_boosts(nodes, boosts)
+    if fails:
+        with pytest.raises(ValueError, match="full only from track phase 17 of 20, later than 16"):
+            soa.restart_lines(nodes, VDD, FLOORS)
+    else:
+        figure_lines, notes = soa.restart_lines(nodes, VDD, FLOORS)
+        print("\n".join(figure_lines + notes))
+        assert figure(figure_lines, "restart_samples") == 16
+        assert figure(figure_lines, "boost_restart_first_v") == pytest.approx(BOOST - 0.2)
+
+
+def test_restart_with_a_missing_track_phase_fails():
+    nodes = restart_nodes()
+    print("trk held low through sample period 5 of the restart")
+    nodes["trk"][(nodes["time"] >= soa.boundary(5) * 1e-9) & (nodes["time"] < soa.boundary(6) * 1e-9)] = 0.0
+    with pytest.raises(ValueError, match="holds 19 whole track phases, expected 20"):
+        soa.restart_lines(nodes, VDD, FLOORS)
+
+
+@pytest.mark.parametrize("deviation, first", [(0.0101, 3), (0.0099, 0)], ids=["10.1 mV", "9.9 mV"])
+def test_settled_from_at_its_limit(deviation, first):
+    levels = [soa.level(period) for period in range(8)]
+    boosts = [2.9, 2.8] * 4
+    boosts[2] += deviation
+    print(f"third boost {deviation * 1e3:.1f} mV from the last at its input level")
+    assert soa.settled_from(boosts, levels) == first
+
+
+@pytest.mark.parametrize("early, late", [(0.05, 0.02), (0.02, 0.05)], ids=["larger first", "larger last"])
+def test_settled_from_counts_the_last_short_boost_at_either_level(early, late):
+    levels = [soa.level(period) for period in range(10)]
+    boosts = [2.9, 2.8] * 5
+    boosts[2] -= early
+    boosts[5] -= late
+    print(f"boost {early} V short in phase 2 at the top level and {late} V short in phase 5 at the bottom")
+    assert soa.settled_from(boosts, levels) == 6
+    assert soa.settled_from(list(reversed(boosts)), list(reversed(levels))) == 8
+
+
+def test_restart_check_passes_the_model():
+    print("checking the model's restart pins")
+    soa.check_restart(restart_nodes(), VDD)
+
+
+def test_restart_without_a_pin_fails():
+    nodes = restart_nodes()
+    del nodes["ben"]
+    print("restart waveform without ben")
+    with pytest.raises(ValueError, match="the restart waveform has no ben"):
+        soa.check_restart(nodes, VDD)
+
+
+def test_restart_that_ends_early_fails():
+    nodes = restart_nodes()
+    keep = nodes["time"] <= (soa.boundary(soa.RESTART_PERIODS) - 1) * 1e-9
+    print("restart cut 1 ns short, to the grid point 1.05 ns before its end")
+    with pytest.raises(ValueError, match="ends 1.050 ns early"):
+        soa.check_restart({name: values[keep] for name, values in nodes.items()}, VDD)
+
+
+def test_restart_with_trk_before_the_release_fails():
+    nodes = restart_nodes()
+    print("trk high from 1205 to 1207 ns, before the release at 1209 ns")
+    nodes["trk"][(nodes["time"] >= 1205e-9) & (nodes["time"] <= 1207e-9)] = VDD
+    with pytest.raises(ValueError, match="trk rises before the reset release"):
+        soa.check_restart(nodes, VDD)
+
+
+def test_restart_with_hold_and_ben_together_fails():
+    nodes = restart_nodes()
+    start = soa.boundary(0)
+    print("hld rising with ben at the restart")
+    nodes["hld"][(nodes["time"] >= start * 1e-9) & (nodes["time"] < (start + TICK) * 1e-9)] = VDD
+    with pytest.raises(ValueError, match="expected ben alone"):
+        soa.check_restart(nodes, VDD)
+
+
+def test_restart_with_track_first_fails():
+    nodes = restart_nodes()
+    start = soa.boundary(0)
+    print("trk in place of hld after the restart")
+    after = (nodes["time"] >= start * 1e-9) & (nodes["time"] <= (start + 37.5) * 1e-9)
+    nodes["trk"][after], nodes["hld"][after] = nodes["hld"][after], nodes["trk"][after].copy()
+    with pytest.raises(ValueError, match="expected hld first"):
+        soa.check_restart(nodes, VDD)
+
+
+# Start from a dead block and the floor operating point
+
+FLOOR_NETS = ["vin", "vout", "xdut.xswitch.pg", "xdut.xswitch.pgb", "xdut.xswitch.top"]
+FLOOR_LOG = """floor vin = 1.65
+floor vout = 0.0971929
+floor xdut.xswitch.pg = 2.33918
+floor xdut.xswitch.pgb = 2.3392
+floor xdut.xswitch.top = 1.86134
+"""
+
+
+def pwl_points(line):
+    """Return the (ns, value) points of a pwl source line."""
+    fields = line.split("pwl(")[1].rstrip(")").split()
+    return [(float(time.rstrip("n")), value) for time, value in zip(fields[::2], fields[1::2])]
+
+
+def test_input_is_up_before_the_supply_moves():
+    supply = pwl_points(soa.supply_line(soa.SUPPLY_RAMP))
+    vin = pwl_points(soa.stimulus()[0])
+    print(f"supply {supply}, input starts {vin[:3]}")
+    assert supply == [(0.0, "0"), (soa.SUPPLY_START, "0"), (soa.SUPPLY_START + soa.SUPPLY_RAMP, "{vdd}")]
+    assert vin[0] == (0.0, "0.0") and vin[1] == (soa.INPUT_SLEW, str(soa.MIDDLE_LEVEL))
+    assert soa.INPUT_SLEW < soa.SUPPLY_START
+    assert vin[2][0] > soa.SUPPLY_START + soa.SUPPLY_RAMP
+
+
+@pytest.mark.parametrize("second, fails", [(soa.INPUT_SLEW, True), (soa.INPUT_SLEW + 0.01, False)],
+                         ids=["at the end of the rise", "just after it"])
+def test_input_that_moves_during_its_rise_fails(second, fails):
+    points = [(0.0, soa.MIDDLE_LEVEL), (second, soa.MIDDLE_LEVEL), (second + 5.0, soa.TOP_LEVEL)]
+    print(f"vin moving again at {second} ns")
+    if fails:
+        with pytest.raises(ValueError, match="before its rise"):
+            soa.arrival(points)
+    else:
+        assert soa.arrival(points)[:2] == [(0.0, 0.0), (soa.INPUT_SLEW, soa.MIDDLE_LEVEL)]
+
+
+@pytest.mark.parametrize("points", [[], [(0.0, soa.TOP_LEVEL)], [(1.0, soa.MIDDLE_LEVEL)]],
+                         ids=["no point", "other level", "late start"])
+def test_input_that_does_not_start_at_mid_range_fails(points):
+    print(f"vin points {points}")
+    with pytest.raises(ValueError, match="does not start"):
+        soa.arrival(points)
+
+
+def test_floor_deck_prints_every_net_at_the_operating_point_tolerance(tmp_path):
+    print("writing a floor deck")
+    text = open(soa.write_floor_deck(str(tmp_path), "/project", "/run/header.spice", "/run/cells.spice",
+                                     FLOOR_NETS + ["vout"])).read()
+    lines = text.splitlines()
+    body = lines.index(".include /project/benches/soa_bench.spice")
+    assert lines.index(f".options reltol={soa.FLOOR_RELTOL}") > body
+    for net in FLOOR_NETS:
+        assert lines.count(f'echo "floor {net} = $&v({net})"') == 1
+
+
+def test_floor_levels_are_read_for_every_net():
+    floors = soa.read_floors(FLOOR_LOG, FLOOR_NETS)
+    print(floors)
+    assert floors == {"vin": 1.65, "vout": 0.0971929, "xdut.xswitch.pg": 2.33918, "xdut.xswitch.pgb": 2.3392,
+                      "xdut.xswitch.top": 1.86134}
+
+
+@pytest.mark.parametrize("log, message", [
+    (FLOOR_LOG.replace("floor vout = 0.0971929\n", ""), "0 levels of vout"),
+    (FLOOR_LOG + "floor vout = 0.0971929\n", "2 levels of vout"),
+    (FLOOR_LOG.replace("= 2.33918", "= 2.33.918"), "not a number"),
+    (FLOOR_LOG.replace("= 2.3392", "= nan"), "not a number"),
+    ("", "0 levels"),
+], ids=["missing", "twice", "garbled", "nan", "empty log"])
+def test_floor_log_that_is_missing_or_garbled_fails(log, message):
+    print(f"floor log:\n{log}")
+    with pytest.raises(ValueError, match=message):
+        soa.read_floors(log, FLOOR_NETS)
+
+
+def test_floor_nets_without_the_precharge_gate_fail():
+    print("floor levels of vin and vout only")
+    with pytest.raises(ValueError, match="no level of xdut.xswitch.pg"):
+        soa.read_floors(FLOOR_LOG, ["vin", "vout"])
+
+
+def test_restart_starts_every_undriven_net_on_its_floor(tmp_path):
+    floors = soa.read_floors(FLOOR_LOG, FLOOR_NETS)
+    text = open(soa.write_restart_deck(str(tmp_path), "/project", "/run/header.spice", "/run/cells.spice",
+                                       FLOOR_NETS, floors)).read()
+    start = text.index(".ic ")
+    conditions = text[start:text.index("\n\n", start)]
+    print(conditions)
+    for net in ("vout", "xdut.xswitch.pg", "xdut.xswitch.pgb", "xdut.xswitch.top"):
+        assert f"v({net})={floors[net]:.6g}" in conditions
+    assert "v(vin)" not in conditions and "v(vdd)" not in conditions
+    assert all(line.startswith("+ ") for line in conditions.splitlines()[1:])
+
+
+def test_floors_of_driven_pins_alone_fail():
+    print("floor levels of vin and vdd only")
+    with pytest.raises(ValueError, match="does not drive"):
+        soa.initial_conditions({"vin": 1.65, "vdd": 3.3})
+
+
+@pytest.mark.parametrize("log, fails", [
+    ("Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\n"
+     "Note: Starting true gmin stepping\nNote: True gmin stepping completed\n", False),
+    ("Warning: source stepping failed\nNote: Transient op started\nNote: Transient op finished successfully\n",
+     True),
+], ids=["converged by gmin stepping", "transient op"])
+def test_operating_point_from_the_transient_fallback_fails(log, fails):
+    print(f"log:\n{log}")
+    if fails:
+        with pytest.raises(ValueError, match="transient operating point"):
+            soa.check_operating_point(log, "soa_ngspice.txt")
+    else:
+        soa.check_operating_point(log, "soa_ngspice.txt")
+
+
+def test_ngspice_run_that_falls_back_to_the_transient_op_fails(tmp_path):
+    print("deck whose operating point skips every method but the transient one")
+    (tmp_path / soa.DECK).write_text("fallback deck\nr1 a 0 1k\nv1 a 0 1\n"
+                                     ".options noopiter gminsteps=0 srcsteps=0\n.control\nop\n.endc\n.end\n")
+    with pytest.raises(ValueError, match="transient operating point"):
+        soa.run_ngspice(str(tmp_path))
