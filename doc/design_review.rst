@@ -13,7 +13,8 @@ has an identifier from DR-1 to DR-60. The design of the schematic-level switch
 added the findings SD-1 to SD-10 from its sizing runs, ngspice runs of
 exploration decks that the repository does not keep, outside CI at the 9
 points of tt, ss and ff, and the redesign of its precharge added SD-11 to
-SD-13 from the attempts in doc/attempts.md. This table gives one row for each,
+SD-13 from the attempts in doc/attempts.md. The soa bench's starting state
+added SD-14 and SD-15. This table gives one row for each,
 with the case that fails, its severity, the fix in the plan or the reason for
 none, and the test or run that covers it with its status.
 
@@ -322,9 +323,9 @@ Severity
        soa bench ramps vdd from 0 V in 50 ns with ben low and holds reset
        for 1.2 us.
      - The soa bench runs at all 12 points in CI. With the NMOS precharge
-       the stretch to the first ben rise leaves at most 0.3272 V of forward
-       bias, at XTG at t = 0 at ff and -40 C, the unpowered starting state
-       that issue 31 examines (doc/soa.md). Done for the schematic.
+       the stretch to the first ben rise leaves at most 0.3370 V of forward
+       bias, at XTG at the end of the input's rise before the supply at ff
+       and -40 C (doc/soa.md). Done for the schematic.
    * - DR-29
      - No schematic MOS carried ad, as, pd or ps. The kit's version 4.5
        models then give a device a fixed 1e-14 A junction saturation
@@ -460,8 +461,11 @@ Severity
      - The soa bench on the schematic of commit 3d7821c gives
        junction_bias 0.3244 to 0.3440 V at all 12 points, and at most
        0.3440 V with the stand-ins (doc/attempts.md), so the key is
-       narrowed to ``tah:spec:junction_bias``. Done for the schematic. The
-       supply ramps of 10 ns, 1 us and 20 us are open (issue 31).
+       narrowed to ``tah:spec:junction_bias``. With ramps of 10 ns, 50 ns,
+       1 us and 20 us at ss_rc_low -40 C and ss 125 C, on the schematic and
+       with the stand-ins, margin_v and forward_v do not move, so
+       junction_bias holds at the 10 ns aim (doc/soa.md). Done for the
+       schematic.
    * - DR-40
      - The power-up analysis left out the junction of the precharge n-well
        to the substrate, about 20 fF to vss once extracted. No device
@@ -584,9 +588,13 @@ Severity
        Every device on pg and its twin has its body at vss.
      - The pair XKA and XKB restores pg and pgb, and every device on
        them has its body at vss. The soa bench prints pg_peak_v and
-       pgb_peak_v at every point, at most 4.7817 V. No bench yet runs the
-       milliseconds in which leakage would show. Done for the schematic,
-       the long runs open (issue 31).
+       pgb_peak_v at every point, at most 4.7817 V. The start-up bench
+       runs 2 ms of sampling at ss_rc_low -40 C and ss 125 C, with and
+       without the stand-ins, and the top plate moves by less than 0.1 uV
+       after its tenth sample, with pg and pgb peaking at 4.68 to 4.74 V in
+       the last sample. The state that leakage leaves after a long stop is
+       the floor of each node, from which the soa bench restarts at all 12
+       points in CI (doc/soa.md). Done for the schematic.
    * - DR-48
      - The precharge gate's window at ss and -40 C is about 0.24 V. The
        clamp starts near 4.76 V there at L 0.5 um, and a 10 um clamp that
@@ -618,8 +626,9 @@ Severity
        that hld rises one tick after every ben rise. The soa bench gives
        the boost at the first track phase after every stop and reset
        within 0.074 V of the steady boost at all 12 points, about the
-       spread between the two input levels. After power-up it is 1.42 to 2.15 V, the start
-       from the floors that issue 31 measures. Done.
+       spread between the two input levels. After power-up it is 1.42 to
+       2.16 V, and after a restart from the floors 1.67 to 2.47 V, the
+       starts whose sample counts doc/soa.md gives. Done.
    * - DR-50
      - With no PMOS diffusion on the top plate, a tenth-size boost
        capacitor dips the top plate to about 2 V and forward-biases
@@ -699,8 +708,10 @@ Severity
        79.787 dB at its worst point with the noise at zero (78.166 dB with
        the stand-ins). From the floors it reaches full swing in four hold
        phases at -40 C, and in six at ss_rc_low and -40 C with the
-       stand-ins (doc/attempts.md). Done for the schematic. The start-up
-       time for the datasheet is open (issue 31).
+       stand-ins (doc/attempts.md). The start-up bench gives full boost
+       after 5 samples, 0.64 us after the reset release, at ss_rc_low and
+       -40 C with the stand-ins, which the datasheet states (doc/soa.md).
+       Done for the schematic.
    * - DR-55
      - The booster's rest level is not a free choice. A node that an NMOS
        from vdd restores either sits at vdd or climbs there on subthreshold
@@ -718,8 +729,12 @@ Severity
      - Thirteen kicks and pair sizes are attempts 19 to 31 of
        doc/attempts.md. The design meets the margin aim at every point and
        reaches full swing in four hold phases at -40 C and three at 125 C,
-       so it misses the three-phase aim at -40 C. No attempt met both.
-       Open for the start-up aim, whose time issue 31 states.
+       so it misses the three-phase aim at -40 C. No attempt met both. The
+       2 ms start-up bench gives 4 samples at ss_rc_low -40 C on the
+       schematic, 5 with the stand-ins and 2 at ss 125 C, and the top plate
+       then stays within 0.1 uV, so no slow start follows. The design takes
+       the margin and states its start-up time, 0.64 us after the reset
+       release (doc/soa.md). Done for the schematic.
    * - DR-56
      - Benches could record while the boost still climbs. At ss_rc_low and
        -40 C with a short kick the top plate rises about 0.3 V over the CI
@@ -733,8 +748,15 @@ Severity
        after it, by a warm-up that long or from the steady state set by .ic
        on pg and its twin, both labelled in the top cell. The soa bench
        judges both starts, from the steady state and from the floors.
-     - The 2 ms start-up run at ss_rc_low and -40 C, and the soa bench's
-       start from the floors. Open (issue 31).
+     - The start-up bench ran 2 ms at ss_rc_low -40 C and ss 125 C
+       (doc/soa.md). The fft decks keep their 8-sample warm-up, and
+       ``python -m simtah.benches.warmup`` on the fft probe deck at
+       ss_rc_low -40 C gives full swing from hold phase 3 on the schematic
+       and 5 with the stand-ins, before hold phase 8 that precedes the
+       record, with the top plate 4.3 and 7.8 mV apart at the record's first
+       and last samples (doc/fft.md). The soa bench judges the run from a
+       dead supply and the restart from the floors at all 12 points in CI.
+       Done for the schematic.
    * - DR-57
      - A long stop or reset lets the kicked node droop and the pair
        collapse. While ben is low no device holds the kicked node, and at
@@ -747,9 +769,12 @@ Severity
        its gate at vdd and its body at vss, so a drooping node stops near
        vdd less a threshold. A soa case restarts from the floors, and the
        datasheet states the sample count after a long stop.
-     - The floors are built now with the NMOS precharge (issue 30). The
-       long-stop case, the soa restart from the floors and the sample count
-       after a long stop. Open (issue 31).
+     - The floors XFLA and XFLB are built. The soa bench restarts from the
+       floors of each point's operating point at all 12 points in CI, with
+       its least margin 0.2266 V and largest forward bias 0.3310 V, and the
+       boost is full after at most 3 samples on the schematic and 5 with
+       the stand-ins, at ss_rc_low -40 C (doc/soa.md). Done for the
+       schematic.
    * - DR-58
      - The threshold is about 0.36 V higher at -40 C than at 125 C and the
        boost about 0.1 V lower there. By hand the on-resistance at ss,
@@ -918,7 +943,11 @@ Severity
      - medium
      - The soa bench runs with gmin at 1e-15 S. The p-well then sits 0.15
        V above x at that point, and 0.002 V above it at 1e-18 S.
-     - The operating points at three values of gmin in doc/soa.md. Done.
+     - At 1e-15 S that operating point converges only at a reltol of
+       1e-3, and the bench's runs took the state that ngspice's transient
+       operating point left (SD-14). The bench now starts with every net at
+       0 V, and gmin stays 1e-15 S for the floors at -40 C (doc/soa.md).
+       Done.
    * - SD-13
      - With the junction-free precharge the boost capacitor's sfdr optimum
        left 0.4 pF. The well follows the top plate in track and its
@@ -934,6 +963,36 @@ Severity
        precharge's sweep with the stand-ins has a flat optimum near 1.0 pF,
        and the design takes 0.65 pF (doc/attempts.md). Done for the
        schematic.
+   * - SD-14
+     - ngspice found no operating point for any deck of the soa bench at
+       -40 C and took the state of its transient operating point, a
+       transient of fixed length from a start of its own. Nets that only
+       leakage and gmin hold kept moving by 30 to 100 uV between Newton
+       steps, more than reltol 1e-6 allows. The floors of pg and pgb came
+       out at 1.98 V at ss_rc_low and -40 C, 10 us into a climb toward the
+       operating point's 2.34 V, and the restart deck lost its .ic.
+     - medium
+     - The main deck starts with every net at 0 V and raises vin before
+       the supply, the floor deck runs its operating point at reltol 1e-3,
+       and the restart deck holds every net that the bench does not drive
+       at its floor with .ic. The command fails when a log shows the
+       transient operating point.
+     - The soa bench ran at all 12 points, on the schematic and with the
+       stand-ins, with no fallback in any log, and the unit tests hold a
+       log and a deck that fall back. Done.
+   * - SD-15
+     - An input driven before the supply to the top of the range
+       forward-biases XTG's drain into its n-well, which is on the top
+       plate. With vdd and the clock pins at 0 V at ss and -40 C, vin
+       rising to 2.65 V in 5 ns gives 0.48 V, and 3.3 V gives 0.58 V,
+       against 0.4 V in junction_bias. Mid-range, 1.65 V, gives 0.31 V.
+     - high
+     - None in the design yet. The datasheet states that the input stays at
+       or below mid-range until vdd is up, and the soa bench drives
+       mid-range before the supply.
+     - ``tests/test_input_first.py`` runs both cases and keeps 2.65 V as a
+       listed miss (doc/soa.md). Open until the datasheet states the
+       condition or the design takes the input.
 
 The review kept two points as they are. The variant rows hold the release
 until the differential and 5 V versions are built, since the pending list

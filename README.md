@@ -19,6 +19,8 @@ in `rtl/` drives it in the benches.
 | `make clock` | builds the d_cosim library of `rtl/tah_clock.v` with Verilator through ngspice's `vlnggen` |
 | `make clock-test` | runs `rtl/tah_clock_tb.v` under Icarus |
 | `make probe-stand-ins` | writes the probe copy of the schematics with the layout's stand-in capacitors into `build/stand_ins/` and runs the soa bench and the noise-free fft deck on it, outside `make test` |
+| `signoff sim signoff/tah.toml startup --corner ss_rc_low --at temp=-40 --schematic` | runs the 2 ms start-up bench at one point, outside `make test` (doc/soa.md) |
+| `python -m simtah.benches.warmup FOLDER` | checks that the fft record in the run folder of an `fft_probe` or `fft_probe_quiet` deck starts at full boost (doc/fft.md) |
 
 `make test` is the test command that CI runs through `.ci/run`. The build
 writes only under `build/`.
@@ -61,7 +63,7 @@ machine's own, and `.ci/run` stops at once if one is missing.
 | `schematic/` | hand-written SPICE subcircuits of each cell, `tah` and `tah_switch` among them |
 | `rtl/` | the clock model `tah_clock.v` and its Icarus bench |
 | `benches/` | ngspice decks and the stand-in capacitors of the probe copy |
-| `simtah/benches/` | post scripts of the benches, the command of the soa bench, the turn-off edge plot and its slope against vin, the raw file reader, and the writer of the stand-in probe copy |
+| `simtah/benches/` | post scripts of the benches, the commands of the soa and start-up benches, the fft warm-up check, the turn-off edge plot and its slope against vin, the raw file reader, and the writer of the stand-in probe copy |
 | `simtah/checks/` | the terminal-voltage and junction check that the soa bench runs |
 | `signoff/` | configuration, locked specification, pending list |
 | `tests/` | pytest tests of the generators, the junction areas, the measurements, the post scripts, the soa check and the design review table, with the records the project writes in `tests/cases/` and the fault patches in `tests/faults/` |

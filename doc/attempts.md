@@ -72,8 +72,9 @@ the design of commit 3d7821c, whose schematic is the same netlist.
 
 The fft probe starts with vdd present, so the booster starts from the
 level the operating point gives its nodes, near the floors. Its count is
-therefore the start from the floors, not from a dead supply, and issue 31
-measures both over 2 ms. The hold phases and the top-plate level were read
+therefore the start from the floors, not from a dead supply. doc/soa.md
+gives both, the start-up bench over 2 ms from a dead supply and the soa
+bench's restart from the floors. The hold phases and the top-plate level were read
 from `fft_probe.raw` by a scratch script that is not kept. The soa bench
 reads the first event in the fifth sample period, so its steady boost comes
 before full swing wherever the start takes five hold phases or more.

@@ -75,12 +75,17 @@ characterisation and run by `signoff sim`.
 | Bench | Runs in one `signoff run` | Time of one run | What it prints |
 |---|---|---|---|
 | `fft`, 64 samples with 31 cycles | 12, and 12 more in the fault copy | 26.7 to 31.5 s | `hold_pf`, `ktc_uv`, `sfdr_db`, `sndr_db`, `enob`, `idd_ua`, `clock_gap_ns` |
-| `soa`, 6806 ns from power-up | 12 | 15.5 to 21.0 s | `margin_v`, `forward_v`, the booster's peaks and boosts, and notes |
+| `soa`, 6806 ns from power-up, the floor operating point and 2106 ns of restart from the floors | 12 | 19 to 25 s, four at once on 4 cores | `margin_v`, `forward_v`, the booster's peaks and boosts, the restart's boosts and sample count, and notes |
+| `startup`, 2 ms from power-up, outside CI | none | 1633 to 1694 s, four at once on 4 cores | `startup_samples`, `startup_us`, the top plate's first and final levels, `late_error_mv`, the final peaks of pg and pgb |
 | `fft_full`, 256 samples with 127 cycles, outside CI | none | 54.4 s, before the junction areas | the same as `fft` |
 | `fft_full_quiet`, the same with the noise at zero, outside CI | none | 106 to 126 s, eight at once on 8 cores | the same as `fft` |
 | `fft_probe_quiet`, 64 samples with the noise at zero and the booster's nets saved, outside CI | none | about the time of `fft` | the same as `fft` |
 | `hold` | none | one `.ac` point | `c_pf`, the capacitance from vout to vss |
 | `switch_off` | none | one `.ac` point | `c_vin_vout_ff`, C(vin, vout) with the gate at vss |
+
+The soa and startup times of the work tree of issue 31 are the time from
+the deck that the command writes to its last raw file, in the run folders
+of doc/soa.md.
 
 The fft and soa times of commit 3d7821c are the time from the deck that
 signoff writes into each run folder to the last file of the run, in the

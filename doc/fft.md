@@ -132,12 +132,45 @@ so sfdr gains 1.6 to 2.0 dB at the points both designs ran. The booster
 adds 2.5 to 4.5 uA of supply current, mostly the charge that its kicks and
 clamps move each sample.
 
-The fft record starts at the tenth sample. The booster reaches full swing
-in four hold phases at most on the schematic and six with the stand-ins
-(doc/attempts.md), so each record is taken after the start. In the
-64-sample deck with the noise at zero the top plate rose by 4.3 mV over the
-record at ss_rc_low and -40 C, and by 7.8 mV with the stand-ins, the most of
-the eight points run. Issue 31 measures the start over 2 ms.
+### Warm-up
+
+Every fft deck starts from the operating point with reset held, where the
+booster's nodes pg and pgb sit on their floors, and the record starts only
+after a warm-up of 8 samples that is longer than the booster's start. The
+decks therefore keep the warm-up and set no `.ic`. You check a run with
+
+```
+python -m simtah.benches.warmup FOLDER
+```
+
+on the folder of one point of the `fft_probe` or `fft_probe_quiet` deck. It
+reads the boost capacitor's top plate 1 ns before the end of each hold
+phase up to the record's last sample and finds the first hold phase from
+which the top plate stays within 10 mV of its level before the last sample.
+It fails when that hold phase comes after the one before the record's
+first sample, and it prints these figures.
+
+| Figure | What it is |
+|---|---|
+| `warmup_settled_hold` | first hold phase, counted from 0, from which the top plate stays within 10 mV |
+| `record_first_hold` | hold phase before the record's first sample |
+| `record_first_top_v`, `record_last_top_v` | top plate before the record's first and last samples |
+| `record_drift_mv` | the difference of the two |
+
+The slowest start is at ss_rc_low and -40 C (doc/soa.md). There
+`signoff sim signoff/tah.toml fft --schematic -D fft_deck=fft_probe_quiet
+--corner ss_rc_low --at temp=-40` gave these, with and without
+`-D schematics=build/stand_ins`, in the work tree of issue 31.
+
+| Schematics | warmup_settled_hold | record_first_hold | record_first_top_v | record_last_top_v | record_drift_mv |
+|---|---|---|---|---|---|
+| committed | 3 | 8 | 3.2789 | 3.2832 | 4.281 |
+| stand-ins | 5 | 8 | 3.2619 | 3.2697 | 7.782 |
+
+The record starts three hold phases after full swing with the stand-ins.
+From one hold phase to the next the top plate alternates by 4 to 8 mV with
+the tone, which sits near half the sample rate, and that alternation is
+the whole of the drift.
 
 Commit 3c596ee was itself the first with junction areas on every MOS. On
 its schematic the areas cost 4.5 to 5.7 dB of sfdr and added 1.2 to 1.7 uA
