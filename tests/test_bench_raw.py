@@ -6,7 +6,7 @@ import time
 import numpy as np
 import pytest
 
-from simtah.benches.raw import check_time, read_raw
+from simtah.measure.waveform import check_time, read_raw
 
 # Variable type of each vector kind, as ngspice names it
 KINDS = {"time": "time", "v": "voltage", "i": "current"}
@@ -85,6 +85,14 @@ def test_file_without_binary_marker_fails(tmp_path):
     path = tmp_path / "bad.raw"
     path.write_bytes(raw_bytes(ramp_waves()).replace(b"Binary:\n", b""))
     with pytest.raises(ValueError, match="no binary data block"):
+        read_raw(path)
+
+
+def test_marker_at_the_start_of_the_file_fails_on_the_header(tmp_path):
+    print("binary marker as the first line, then 32 zero bytes")
+    path = tmp_path / "bad.raw"
+    path.write_bytes(b"Binary:\n" + bytes(32))
+    with pytest.raises(ValueError, match="header has no 'Flags' line"):
         read_raw(path)
 
 

@@ -8,6 +8,7 @@ import numpy as np
 import pytest
 
 from simtah.benches import edge_plot
+from simtah.measure import waveform
 from test_bench_raw import write_raw
 
 PNG_SIGNATURE = b"\x89PNG\r\n\x1a\n"
@@ -89,7 +90,7 @@ def test_well_falling_before_the_gate_reads_negative():
 ], ids=["first nearer", "second nearer", "reversed, second nearer", "reversed, first nearer"])
 def test_nearest_fall_is_picked(instants, edge, expected):
     print(f"falls at {instants}, edge at {edge}")
-    assert edge_plot.nearest(np.array(instants), edge) == expected
+    assert waveform.nearest(np.array(instants), edge) == expected
 
 
 # Command
@@ -182,6 +183,42 @@ def test_gate_low_before_trk_falls_fails():
     print("gate at 0 V throughout")
     with pytest.raises(ValueError, match="the gate is at 0 V before trk falls"):
         edge_plot.measure(fake_waves(gate=[(0.9, 0.0), (3.0, 0.0)]), 1.0e-9, 3e-9)
+
+
+@pytest.mark.parametrize("level, measured", [(0.8, True), (0.0, False)], ids=["well at 0.8 V", "well at 0 V"])
+def test_well_level_before_trk_falls(level, measured):
+    print(f"well at {level} V until 1.6 ns")
+    well = [(0.9, level), (1.6, level), (2.6, 0.0), (3.0, 0.0)]
+    if measured:
+        result = edge_plot.measure(fake_waves(well=well), 1.0e-9, 3e-9)
+        assert result.well_level == pytest.approx(level)
+        assert result.well_low_ns == pytest.approx(WELL_LOW_NS, abs=1e-9)
+    else:
+        with pytest.raises(ValueError, match="the well is at 0 V before trk falls"):
+            edge_plot.measure(fake_waves(well=well), 1.0e-9, 3e-9)
+
+
+def test_plot_labels_its_axes(tmp_path, monkeypatch):
+    from matplotlib.figure import Figure
+
+    # Keep each figure that the plot saves
+    saved = []
+    save = Figure.savefig
+
+    def keep(figure, *args, **kwargs):
+        saved.append(figure)
+        return save(figure, *args, **kwargs)
+
+    monkeypatch.setattr(Figure, "savefig", keep)
+    print("plotting the fake edge")
+    waves = fake_waves()
+    edge_plot.plot(waves, edge_plot.measure(waves, 1.0e-9, 3e-9), tmp_path / "edge.png", "run/probe.raw")
+    assert len(saved) == 1
+    axes, detail = saved[0].axes
+    assert axes.get_ylabel() == "voltage (V)"
+    assert detail.get_ylabel() == "change from the trk fall (mV)"
+    assert detail.get_xlabel() == "time from the trk fall (ns)"
+    assert axes.get_title() == "run/probe.raw, switch turn-off at the trk fall at 1.050 ns"
 
 
 @pytest.mark.parametrize("name", ["edge.jpg", "missing/edge.png"],

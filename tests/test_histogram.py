@@ -128,6 +128,45 @@ def test_tenth_rate_tone_with_a_glitch_is_still_rejected(index):
         histogram.sine_histogram(codes)
 
 
+def fiftieth_rate_tone(strays):
+    """Return 3000 codes of a 6-bit tone at fs/50 with the samples at strays raised by 10 codes."""
+    phase = 2 * np.pi * np.arange(3000) / 50 + 0.3
+    codes = quantizer.ideal(np.sin(phase), 6)
+    codes[strays] += 10
+    return codes
+
+
+def test_two_strays_in_the_probes_do_not_hide_the_repeat():
+    print("fs/50 with samples 596 and 994 raised by 10 codes, both in probes")
+    with pytest.raises(ValueError, match="repeats every 50 samples"):
+        histogram.sine_histogram(fiftieth_rate_tone([596, 994]))
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: the probes allow two strays among their "
+                   "256 samples, so three that fall in probes drop the period although the "
+                   "record allows three in 3000")
+def test_three_strays_in_the_probes_do_not_hide_the_repeat():
+    print("fs/50 with samples 596, 994 and 1392 raised by 10 codes, all in probes")
+    with pytest.raises(ValueError, match="repeats every 50 samples"):
+        histogram.sine_histogram(fiftieth_rate_tone([596, 994, 1392]))
+
+
+def test_three_strays_outside_the_probes_do_not_hide_the_repeat():
+    print("fs/50 with samples 700, 1100 and 1500 raised by 10 codes, none in probes")
+    with pytest.raises(ValueError, match="repeats every 50 samples"):
+        histogram.sine_histogram(fiftieth_rate_tone([700, 1100, 1500]))
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: the first probe holds all three start-up "
+                   "samples, more than the two strays the probes allow")
+def test_tenth_rate_tone_with_a_three_sample_start_up_is_still_rejected():
+    print("try fs/10 with samples 0 to 2 moved by 2 codes")
+    codes = make_cases.code_test_codes(fx=1e5)
+    codes[:3] += 2
+    with pytest.raises(ValueError, match="repeats every 10 samples"):
+        histogram.sine_histogram(codes)
+
+
 def test_tone_repeating_once_per_code_is_rejected():
     print("5 fs/64 on a 6-bit converter repeats every 64 samples across 64 codes")
     phase = 2 * np.pi * 5 * np.arange(6401) / 64 + 0.3

@@ -5,8 +5,8 @@ import subprocess
 
 import pytest
 
-from simtah.benches.raw import read_raw
 from simtah.checks import soa
+from simtah.measure.waveform import read_raw
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CELLS = ["tah", "tah_switch", "tah_hold", "tah_main_switch"]

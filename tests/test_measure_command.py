@@ -68,6 +68,15 @@ def test_histogram_of_the_code_test(capsys):
     assert "19 +0.702 " in out
 
 
+def test_histogram_table_has_its_header(capsys):
+    print("histogram of the code test: table header over one row for each of codes 2 to 61")
+    code, out, _ = run(capsys, "histogram", str(CASES / "code_test_6bit.txt"))
+    lines = out.splitlines()
+    assert code == 0
+    assert lines[-61] == "code dnl_lsb inl_lsb"
+    assert [line.split()[0] for line in lines[-60:]] == [str(kept) for kept in range(2, 62)]
+
+
 def png_size(path):
     """Return the width and height in pixels of a PNG file, from its header."""
     content = path.read_bytes()

@@ -6,8 +6,8 @@ import subprocess
 import numpy as np
 import pytest
 
-from simtah.benches.raw import read_raw
 from simtah.checks import soa
+from simtah.measure.waveform import read_raw
 from test_bench_raw import write_raw
 
 HERE = os.path.dirname(__file__)
@@ -165,6 +165,15 @@ def test_capacitors_and_extracted_elements_are_listed_not_judged():
                              "extracted resistor": 1, "extracted capacitor": 1}
 
 
+def test_kit_diode_element_is_listed_not_judged():
+    print("D element of a well diode model beside one MOS")
+    flat = soa.flatten(netlist(
+        f"XM1 a b c d {NMOS} w=1 l=0.5", "D1 0 a sky130_fd_pr__model__parasitic__diode_ps2nw area=1"),
+        "top", "xdut", ["a", "b", "c", "d"])
+    assert [device.name for device in flat.devices] == ["xdut.xm1"]
+    assert flat.unjudged == {"sky130_fd_pr__model__parasitic__diode_ps2nw": 1}
+
+
 @pytest.mark.parametrize("line, message", [
     (f"XM1 a b c {NMOS} w=1 l=0.5", "needs 4 nets"),
     ("XM1 a b c d sky130_fd_pr__nfet_05v0_nvt w=1 l=0.5", "no voltage limit"),
@@ -172,7 +181,10 @@ def test_capacitors_and_extracted_elements_are_listed_not_judged():
     ("V1 a 0 dc 1", "no voltage limit"),
     ("D1 a b sky130_fd_pr__diode_pw2nd_05v5", "no voltage limit"),
     ("XM1 a", "too few words"),
-], ids=["three nets", "unreadable name", "unknown cell", "source", "diffusion diode", "garbled"])
+    ("M1 a a a a", "too few words for a MOS"),
+    ("D1 a 0", "too few words for a diode"),
+], ids=["three nets", "unreadable name", "unknown cell", "source", "diffusion diode", "garbled",
+        "garbled mos", "garbled diode"])
 def test_element_without_a_limit_fails(line, message):
     print(f"element line: {line}")
     with pytest.raises(ValueError, match=message):
@@ -199,6 +211,12 @@ def test_wrong_port_count_fails():
 
 
 # Waveform reading
+
+def test_judging_no_device_fails():
+    print("empty device list over a two-point transient")
+    with pytest.raises(ValueError, match="no device to judge"):
+        soa.judge([], {"time": [0.0, 1e-9]})
+
 
 def test_missing_net_in_the_waveform_fails():
     print("waveform without net d")

@@ -1,5 +1,6 @@
 """soa bench command tests."""
 
+import math
 import re
 
 import numpy as np
@@ -174,6 +175,54 @@ def test_events_cover_every_phase_and_both_ends_of_track():
     for pin in ("run", "rst"):
         assert {(pin, "hold", None), (pin, "gap", None), (pin, "track", 2.65), (pin, "track", 0.65)} <= cases
     assert soa.FIRST_RELEASE >= 1000.0
+
+
+# Each event as pin, period, offset and phase, with the instants in ns at
+# which its pin starts to fall and starts to come back
+EVENT_TABLE = [
+    ("run", 4, 60.0, "track", 1766.05, 1953.05),
+    ("run", 9, 60.0, "track", 2266.05, 2453.05),
+    ("run", 14, 28.0, "hold", 2734.05, 2953.05),
+    ("run", 19, 40.0, "gap", 3246.05, 3453.05),
+    ("run", 24, 96.5, "gap", 3802.55, 3953.05),
+    ("rst", 30, 60.0, "track", 4366.05, 4509.0),
+    ("rst", 35, 60.0, "track", 4866.05, 5009.0),
+    ("rst", 40, 28.0, "hold", 5334.05, 5509.0),
+    ("rst", 45, 40.0, "gap", 5846.05, 6009.0),
+    ("rst", 50, 96.5, "gap", 6402.55, 6509.0),
+]
+
+
+def pulses(points):
+    """Return (fall, return) in ns of each low pulse of a pin that starts high."""
+    edges = [(start, "fall" if before == "{vdd}" else "rise")
+             for (start, before), (_, after) in zip(points, points[1:]) if before != after]
+    falls = [instant for instant, kind in edges if kind == "fall"]
+    rises = [instant for instant, kind in edges if kind == "rise" and instant > min(falls, default=math.inf)]
+    return list(zip(falls, rises))
+
+
+def test_event_table_and_its_pulses():
+    print(f"{len(EVENT_TABLE)} events against the written table")
+    assert [(event.pin, event.period, event.offset, event.phase) for event in soa.EVENTS] == \
+        [row[:4] for row in EVENT_TABLE]
+    points = soa.pin_points()
+    for pin, name in (("run", "run_a"), ("rst", "rst_a")):
+        expected = [row[4:] for row in EVENT_TABLE if row[0] == pin]
+        found = pulses(points[name])
+        print(f"{name} low pulses {found}")
+        assert len(found) == len(expected)
+        for pulse, row in zip(found, expected):
+            assert pulse == pytest.approx(row, abs=1e-9)
+
+
+def test_each_event_pulls_its_own_pin_low():
+    points = soa.pin_points()
+    for event in soa.EVENTS:
+        own, other = ("run_a", "rst_a") if event.pin == "run" else ("rst_a", "run_a")
+        print(f"{event.name}: {own} low and {other} high just after {event.time:.2f} ns")
+        assert value_at(points[own], event.time + 2 * soa.EDGE) == 0.0
+        assert value_at(points[other], event.time + 2 * soa.EDGE) == VDD
 
 
 # Event check on the model's waves and on waves that went otherwise
@@ -555,6 +604,27 @@ def test_figures_take_the_worse_of_both_runs(tmp_path, monkeypatch, capsys, main
     assert any(line.startswith("note: least margin") and line.endswith(f"in the run {worse}") for line in lines)
     assert any(line.startswith("note: largest forward bias") and line.endswith(f"in the run {worse}")
                for line in lines)
+
+
+def test_stretch_of_an_event_reaches_the_period_after_its_restart(tmp_path, monkeypatch, capsys):
+    folder, root = prepared(tmp_path)
+    nodes = booster_nodes()
+    event, later = soa.EVENTS[2], soa.EVENTS[3]
+
+    # Lift trk to 4.2 V at one point of the track phase in the period after the restart
+    spike = event.resume + 70.0
+    index = int(np.argmin(np.abs(nodes["time"] - spike * 1e-9)))
+    assert nodes["trk"][index] == VDD
+    nodes["trk"][index] = 4.2
+    print(f"trk at 4.2 V at {spike:.2f} ns, {spike - event.resume:.0f} ns after the restart of {event.name}")
+    synthetic_run(folder, nodes)
+    status, lines = run_command(folder, root, monkeypatch, capsys)
+    assert status == 0
+
+    # XM1 gate trk over its body at vss, in this event's stretch and not the next one
+    for name, margin in ((event.name, 0.8), (later.name, 1.7)):
+        note = f"note: {name}, margin {margin:.4f} V (xdut.xm1, gate to body)"
+        assert any(line.startswith(note) for line in lines), note
 
 
 @pytest.mark.parametrize("drop, repeat, message", [

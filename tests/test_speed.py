@@ -2,9 +2,10 @@
 
 import sys
 
+import numpy as np
 import pytest
 
-from simtah.measure import speed
+from simtah.measure import histogram, speed
 
 
 @pytest.fixture
@@ -36,3 +37,19 @@ def test_reference_timing_prints_the_ratio(small_benchmark, capsys):
     assert code == 0
     assert "adctoolbox spectrum of 4096 samples: median" in out
     assert "adctoolbox over simtah spectrum, ratio of medians: " in out
+
+
+def test_histogram_tone_lies_at_the_largest_prime_below_a_tenth():
+    print("histogram tone of 10**5 codes: 9973 cycles, the largest prime at or below 10**4")
+    codes = speed.histogram_tone(10**5)
+    magnitude = np.abs(np.fft.rfft(codes - codes.mean()))
+    assert int(np.argmax(magnitude)) == 9973
+    assert codes.min() == 0 and codes.max() == 4095
+
+
+@pytest.mark.parametrize("builder", [speed.histogram_tone, speed.slow_tone])
+def test_timed_histogram_records_are_measured(builder):
+    print(f"{builder.__name__} of 10**5 codes: measured across 4096 codes, none missing")
+    result = histogram.sine_histogram(builder(10**5))
+    assert result.axis[0] == 0 and result.axis[-1] == 4095
+    assert result.missing.size == 0

@@ -8,8 +8,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from simtah.benches.fft import crossings
-from simtah.benches.raw import read_raw
+from simtah.measure.waveform import first_fall, read_raw, trk_instants
 
 # Vectors written by the fft_probe deck
 GATE = "v(xdut.xswitch.gate)"
@@ -31,6 +30,10 @@ OVERDRIVE_VOLTS = 1.0
 # Levels of the fall measurements, as shares of the level before trk falls
 UPPER = 0.9
 LOWER = 0.1
+
+# Advice to the user of this command when an edge is not in the window
+SPAN_HINT = "; widen --span"
+EDGE_HINT = "; move --edge later or widen --span"
 
 
 @dataclass(frozen=True)
@@ -91,47 +94,11 @@ def windowed(waves, start, stop, names=VECTORS):
     return {name: np.interp(instants, time, waves[name]) for name in names}
 
 
-def nearest(instants, edge):
-    """Return the instant nearest to edge, the earlier one of two at equal distance."""
-    return float(instants[np.argmin(np.abs(np.asarray(instants) - edge))])
-
-
-def first_fall(time, values, level, after, what, hint="; widen --span"):
-    """Return the first instant later than after at which values fall through level.
-
-    Raises ValueError naming what when they do not fall through it within
-    time, followed by hint, the advice to the user of this command.
-    """
-    _, falls = crossings(time, values, level)
-    later = falls[falls > after]
-    if not later.size:
-        raise ValueError(f"{what} does not fall through {level:.3g} V within the window{hint}")
-    return float(later[0])
-
-
 def check_vectors(waves, names):
     """Raise ValueError naming the vectors of names that waves lacks."""
     missing = [name for name in names if name not in waves]
     if missing:
         raise ValueError(f"the raw file has no vector {', '.join(missing)}")
-
-
-def trk_instants(cuts, edge, start, stop, hint="; move --edge later or widen --span"):
-    """Return the trk fall nearest to edge and the last instant before it at 90 % of trk's level.
-
-    hint follows the message when trk starts to fall before the window.
-    """
-    time = cuts["time"]
-    high = float(cuts[TRK].max())
-    falls = crossings(time, cuts[TRK], high / 2)[1] if high > 0 else np.array([])
-    if not falls.size:
-        raise ValueError(f"trk does not fall between {start * 1e9:g} and {stop * 1e9:g} ns")
-    trk_fall = nearest(falls, edge)
-    _, starts = crossings(time, cuts[TRK], UPPER * high)
-    starts = starts[starts <= trk_fall]
-    if not starts.size:
-        raise ValueError(f"trk starts to fall before the window{hint}")
-    return trk_fall, float(starts[-1])
 
 
 def turn_off(waves, edge, span):
@@ -144,9 +111,9 @@ def turn_off(waves, edge, span):
     check_vectors(waves, TURN_OFF_VECTORS)
     start, stop = window(waves["time"], edge, span)
     cuts = windowed(waves, start, stop, TURN_OFF_VECTORS)
-    trk_fall, before = trk_instants(cuts, edge, start, stop, hint="")
+    trk_fall, before = trk_instants(cuts["time"], cuts[TRK], edge, start, stop, UPPER)
     gate_off = first_fall(cuts["time"], cuts[GATE] - cuts[VIN], OVERDRIVE_VOLTS, before,
-                          "the gate above vin", hint="")
+                          "the gate above vin")
     return trk_fall, gate_off
 
 
@@ -158,7 +125,7 @@ def measure(waves, edge, span):
     time = cuts["time"]
 
     # Find the trk fall and the instant just before it
-    trk_fall, before = trk_instants(cuts, edge, start, stop)
+    trk_fall, before = trk_instants(time, cuts[TRK], edge, start, stop, UPPER, EDGE_HINT)
 
     # Take the levels just before trk falls
     gate_level = float(np.interp(before, time, cuts[GATE]))
@@ -169,11 +136,11 @@ def measure(waves, edge, span):
         raise ValueError(f"the well is at {well_level:.3g} V before trk falls, not above vss")
 
     # Time the falls of gate and well
-    gate_upper = first_fall(time, cuts[GATE], UPPER * gate_level, before, "the gate")
-    gate_lower = first_fall(time, cuts[GATE], LOWER * gate_level, gate_upper, "the gate")
-    well_lower = first_fall(time, cuts[WELL], LOWER * well_level, before, "the well")
+    gate_upper = first_fall(time, cuts[GATE], UPPER * gate_level, before, "the gate", SPAN_HINT)
+    gate_lower = first_fall(time, cuts[GATE], LOWER * gate_level, gate_upper, "the gate", SPAN_HINT)
+    well_lower = first_fall(time, cuts[WELL], LOWER * well_level, before, "the well", SPAN_HINT)
     gate_off = first_fall(time, cuts[GATE] - cuts[VIN], OVERDRIVE_VOLTS, before,
-                          "the gate above vin")
+                          "the gate above vin", SPAN_HINT)
     return Edge(start=start, stop=stop, trk_fall=trk_fall, before=before,
                 gate_level=gate_level, well_level=well_level, gate_upper=gate_upper,
                 gate_lower=gate_lower, well_lower=well_lower, gate_off=gate_off)

@@ -9,8 +9,8 @@ import sys
 
 import numpy as np
 
-from simtah.benches.raw import check_time, read_raw
 from simtah.measure import spectrum
+from simtah.measure.waveform import check_time, crossings, read_raw
 
 # Record description written by the deck
 RECORD_KEYS = {"samples": int, "cycles": int, "first_sample": float, "period": float, "read_offset": float}
@@ -76,22 +76,6 @@ def supply_current_ua(time, current, start, stop):
     window = np.concatenate(([start], time[inside], [stop]))
     values = np.interp(window, time, current)
     return float(-np.trapezoid(values, window) / (stop - start) * 1e6)
-
-
-def crossings(time, values, level):
-    """Return the rising and falling times at which values cross level.
-
-    Raises ValueError when time does not increase.
-    """
-    check_time(time)
-    above = values > level
-    rising, falling = [], []
-    for index in np.nonzero(above[1:] != above[:-1])[0]:
-        t0, t1 = time[index], time[index + 1]
-        v0, v1 = values[index], values[index + 1]
-        instant = t0 + (level - v0) * (t1 - t0) / (v1 - v0)
-        (rising if above[index + 1] else falling).append(instant)
-    return np.array(rising), np.array(falling)
 
 
 def phase_gaps(time, phase, other, level):

@@ -19,8 +19,8 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from simtah.benches.raw import read_raw
 from simtah.checks import soa
+from simtah.measure.waveform import read_raw
 
 # Bench files, from the project's root
 BODY = "benches/soa_bench.spice"

@@ -16,8 +16,8 @@ import sys
 import numpy as np
 
 from simtah.benches import soa
-from simtah.benches.raw import read_raw
 from simtah.checks import soa as soa_check
+from simtah.measure.waveform import crossings, read_raw
 
 # Bench files, from the project's root
 DECK = "startup.sp"
@@ -87,14 +87,8 @@ def write_deck(folder, root, header, netlist, samples):
 
 def hold_ends(nodes, vdd):
     """Return the instants in ns where hld falls through half of vdd."""
-    time = nodes["time"] * 1e9
-    level = soa.finite_wave(nodes, "hld") - vdd / 2
-    high = level > 0
-    ends = []
-    for index in np.flatnonzero(high[:-1] & ~high[1:]):
-        share = level[index] / (level[index] - level[index + 1])
-        ends.append(float(time[index] + share * (time[index + 1] - time[index])))
-    return ends
+    _, falls = crossings(nodes["time"] * 1e9, soa.finite_wave(nodes, "hld"), vdd / 2)
+    return [float(instant) for instant in falls]
 
 
 def top_samples(nodes, vdd, samples):

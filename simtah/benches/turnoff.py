@@ -7,8 +7,7 @@ import sys
 import numpy as np
 
 from simtah.benches import edge_plot
-from simtah.benches.fft import crossings
-from simtah.benches.raw import read_raw
+from simtah.measure.waveform import crossings, read_raw
 
 # Window around each trk fall, in s
 SPAN = 3e-9

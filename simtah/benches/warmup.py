@@ -17,8 +17,8 @@ import sys
 import numpy as np
 
 from simtah.benches import fft, soa, startup
-from simtah.benches.raw import read_raw
 from simtah.checks import soa as soa_check
+from simtah.measure.waveform import read_raw
 
 # Files of one run
 PROBE_RAW = "fft_probe.raw"

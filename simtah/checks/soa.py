@@ -10,7 +10,7 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
-from simtah.benches.raw import check_time
+from simtah.measure.waveform import check_time
 
 # Limits read from device names, in V
 GATE_TOKENS = {"g5v0": 5.0}

@@ -24,6 +24,26 @@ REPEATS = 5
 REFERENCE_SETTINGS = {"win_type": "boxcar", "side_bin": 0, "max_harmonic": 9, "nf_method": 3}
 
 
+def spectrum_tone(samples):
+    """Return a 16-bit prime tone at or below 0.45 of the rate, as floats, and its cycles."""
+    cycles = coherent.prime_cycles(1.0, samples, 0.45)
+    phase = 2 * np.pi * cycles * np.arange(samples) / samples
+    return quantizer.ideal(np.sin(phase + 0.3), 16).astype(float), cycles
+
+
+def histogram_tone(size):
+    """Return size codes of a 12-bit prime tone at or below a tenth of the rate that clips."""
+    cycles = coherent.prime_cycles(1.0, size, 0.1)
+    phase = 2 * np.pi * cycles * np.arange(size) / size
+    return quantizer.ideal(1.01 * np.sin(phase + 0.3), 12)
+
+
+def slow_tone(size):
+    """Return size codes of a 12-bit tone of SLOW_CYCLES cycles that starts at its clipped peak."""
+    phase = 2 * np.pi * SLOW_CYCLES * np.arange(size) / size
+    return quantizer.ideal(1.01 * np.cos(phase), 12)
+
+
 def time_calls(function, *arguments):
     """Return the median and least time of REPEATS calls, after one untimed call."""
     function(*arguments)
@@ -71,24 +91,17 @@ def main():
           f"{REPEATS} timed calls each")
 
     # Spectrum of a 16-bit prime tone
-    cycles = coherent.prime_cycles(1.0, SPECTRUM_SAMPLES, 0.45)
-    phase = 2 * np.pi * cycles * np.arange(SPECTRUM_SAMPLES) / SPECTRUM_SAMPLES
-    spectrum_record = quantizer.ideal(np.sin(phase + 0.3), 16).astype(float)
+    spectrum_record, cycles = spectrum_tone(SPECTRUM_SAMPLES)
     spectrum_median, least = time_calls(spectrum.analyze, spectrum_record, cycles)
     print(f"spectrum of {SPECTRUM_SAMPLES} samples: median {spectrum_median:.3f} s, "
           f"least {least:.3f} s")
 
     # Histogram of a 12-bit prime tone that clips slightly
-    cycles = coherent.prime_cycles(1.0, HISTOGRAM_CODES, 0.1)
-    phase = 2 * np.pi * cycles * np.arange(HISTOGRAM_CODES) / HISTOGRAM_CODES
-    codes = quantizer.ideal(1.01 * np.sin(phase + 0.3), 12)
-    median, least = time_calls(histogram.sine_histogram, codes)
+    median, least = time_calls(histogram.sine_histogram, histogram_tone(HISTOGRAM_CODES))
     print(f"histogram of {HISTOGRAM_CODES} codes: median {median:.3f} s, least {least:.3f} s")
 
     # Histogram of a slow tone from its clipped peak, the repeat search's worst case
-    phase = 2 * np.pi * SLOW_CYCLES * np.arange(HISTOGRAM_CODES) / HISTOGRAM_CODES
-    codes = quantizer.ideal(1.01 * np.cos(phase), 12)
-    median, least = time_calls(histogram.sine_histogram, codes)
+    median, least = time_calls(histogram.sine_histogram, slow_tone(HISTOGRAM_CODES))
     print(f"histogram of {HISTOGRAM_CODES} codes of a slow tone from its peak: "
           f"median {median:.3f} s, least {least:.3f} s")
 

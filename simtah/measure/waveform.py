@@ -1,4 +1,4 @@
-"""ngspice raw file reader."""
+"""Waveform reading and edge finding."""
 
 import numpy as np
 
@@ -71,3 +71,55 @@ def check_time(time, source="time axis"):
         index = int(stalls[0])
         raise ValueError(f"{source}: time does not increase from point {index} "
                          f"({time[index]:.6g} s) to point {index + 1} ({time[index + 1]:.6g} s)")
+
+
+def crossings(time, values, level):
+    """Return the rising and falling times at which values cross level.
+
+    Raises ValueError when time does not increase.
+    """
+    check_time(time)
+    above = values > level
+    rising, falling = [], []
+    for index in np.nonzero(above[1:] != above[:-1])[0]:
+        t0, t1 = time[index], time[index + 1]
+        v0, v1 = values[index], values[index + 1]
+        instant = t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+        (rising if above[index + 1] else falling).append(instant)
+    return np.array(rising), np.array(falling)
+
+
+def nearest(instants, edge):
+    """Return the instant nearest to edge, the earlier one of two at equal distance."""
+    return float(instants[np.argmin(np.abs(np.asarray(instants) - edge))])
+
+
+def first_fall(time, values, level, after, what, hint=""):
+    """Return the first instant later than after at which values fall through level.
+
+    Raises ValueError naming what when they do not fall through it within
+    time, followed by hint, the advice to the user of the calling command.
+    """
+    _, falls = crossings(time, values, level)
+    later = falls[falls > after]
+    if not later.size:
+        raise ValueError(f"{what} does not fall through {level:.3g} V within the window{hint}")
+    return float(later[0])
+
+
+def trk_instants(time, trk, edge, start, stop, upper, hint=""):
+    """Return the trk fall nearest to edge and the last instant before it at upper times trk's level.
+
+    start and stop bound the window that time covers. hint follows the
+    message when trk starts to fall before the window.
+    """
+    high = float(trk.max())
+    falls = crossings(time, trk, high / 2)[1] if high > 0 else np.array([])
+    if not falls.size:
+        raise ValueError(f"trk does not fall between {start * 1e9:g} and {stop * 1e9:g} ns")
+    trk_fall = nearest(falls, edge)
+    _, starts = crossings(time, trk, upper * high)
+    starts = starts[starts <= trk_fall]
+    if not starts.size:
+        raise ValueError(f"trk starts to fall before the window{hint}")
+    return trk_fall, float(starts[-1])

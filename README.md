@@ -59,11 +59,11 @@ machine's own, and `.ci/run` stops at once if one is missing.
 |---|---|
 | `simtah/layout/` | layer table and rule values, boxes and via stacks, thick-oxide MOS, guard rings, MIM units and arrays, and the n-well extent of a ringed PMOS |
 | `simtah/cells/` | the cells `tah_hold` and `tah_main_switch`; `python -m simtah.cells OUTDIR` writes their GDS |
-| `simtah/measure/` | coherent tones, spectral figures, sine-histogram DNL and INL; `python -m simtah.measure` runs them on a file |
+| `simtah/measure/` | coherent tones, spectral figures, sine-histogram DNL and INL, and the waveform module that reads ngspice raw files and finds level crossings for the benches and the checks; `python -m simtah.measure` runs the figures on a file |
 | `schematic/` | hand-written SPICE subcircuits of each cell, `tah` and `tah_switch` among them |
 | `rtl/` | the clock model `tah_clock.v` and its Icarus bench |
 | `benches/` | ngspice decks and the stand-in capacitors of the probe copy |
-| `simtah/benches/` | post scripts of the benches, the commands of the soa and start-up benches, the fft warm-up check, the turn-off edge plot and its slope against vin, the raw file reader, and the writer of the stand-in probe copy |
+| `simtah/benches/` | post scripts of the benches, the commands of the soa and start-up benches, the fft warm-up check, the turn-off edge plot and its slope against vin, and the writer of the stand-in probe copy |
 | `simtah/checks/` | the terminal-voltage and junction check that the soa bench runs |
 | `signoff/` | configuration, locked specification, pending list |
 | `tests/` | pytest tests of the generators, the junction areas, the measurements, the post scripts, the soa check and the design review table, with the records the project writes in `tests/cases/` and the fault patches in `tests/faults/` |

@@ -18,6 +18,12 @@ from their post scripts, and you can call it on any record of your own.
 | `histogram.py` | `sine_histogram(codes, trim=2)` | a `Histogram` with DNL, INL, transition levels and missing codes |
 | `quantizer.py` | `ideal(samples, bits, low=-1, high=1)` | codes 0 to 2^N - 1 of an ideal quantizer |
 | | `by_thresholds(samples, thresholds)` | for each sample, the number of thresholds below it |
+| `waveform.py` | `read_raw(path)` | the vectors of the first real plot of an ngspice binary raw file, by name |
+| | `check_time(time, source)` | raises unless time rises from point to point |
+| | `crossings(time, values, level)` | the rising and the falling instants at which values cross level |
+| | `nearest(instants, edge)` | the instant nearest to edge |
+| | `first_fall(time, values, level, after, what, hint)` | the first fall through level after an instant, or an error naming what |
+| | `trk_instants(time, trk, edge, start, stop, upper, hint)` | the trk fall nearest to edge and the last instant before it at upper times trk's level |
 
 ## Spectral figures
 
@@ -88,6 +94,12 @@ more. So a sample that lands on a threshold, a glitch or a short start-up
 does not hide the repeat. A tone dithered by noise of about half an LSB or
 more is not caught, and its histogram shows the empty codes as missing. A
 record may span at most 2^24 codes.
+
+The search first compares 16 stretches of 16 samples spread over the record,
+and it drops a trial period when more than two of those samples stray. So
+three strays that fall in those stretches hide the repeat, though the whole
+record would allow them. A start-up of three samples is such a case. Both
+are listed misses in `tests/test_histogram.py`.
 
 `by_thresholds` models a converter whose code is the number of thresholds
 below the input. A threshold moved past its neighbour then only swaps two
@@ -243,7 +255,9 @@ come from single calls of both with adctoolbox 0.9.1 and numpy 2.4.6.
 histogram of 10^7 codes. It then times adctoolbox on the same spectrum record
 with the settings of the test and prints the ratio of the two medians. It
 exits with 1 when adctoolbox is not installed. Both measurements are
-vectorised, and `doc/budget.md` keeps the figures.
+vectorised, and `doc/budget.md` keeps the figures. The records come from
+`spectrum_tone`, `histogram_tone` and `slow_tone` in `speed.py`, which the
+tests call with short lengths.
 
 
 ## How the tests were probed
@@ -277,3 +291,31 @@ Three survivors are left alive.
 | `__main__.py:73`, harmonic label offset (0, 6) to (1, 6) points | The label moves one point to the right and still stands over its bin. The plot tests hold the label text and the bin and level it marks. |
 | `__main__.py:94`, missing-code line width 0.8 to 1.8 | The line is drawn thicker at the same -0.9 LSB, which the plot test holds. |
 | `benches/fft.py:118`, `other_falls > rise` to `>=` | The raw reader and the post script now reject a time axis that does not rise at every point. On a rising axis the overlap branch is reached only when the other phase has no fall at or before the rise since its last rise, so the two comparisons pick the same falls. A script comparing both forms of `phase_gaps` on 200,000 random rising axes, with levels at the threshold included, found no difference. |
+
+### Second draw
+
+A second draw of mutants over `simtah/measure/` left the four survivors
+below, given by their lines at commit 7369624. Three are now killed. Each
+was applied to a throwaway copy of the work tree, and only the named tests
+were run there. They passed on the clean tree and failed on the mutant. The
+benchmark records are now built by the functions of `speed.py` named in
+"Speed", so the two `speed.py` mutants were applied to the same lines in
+`histogram_tone`.
+
+| Mutant at 7369624 | Test that kills it |
+|---|---|
+| `__main__.py:169`, table header `print` to `pass` | `test_measure_command.py::test_histogram_table_has_its_header` |
+| `histogram.py:24`, `REPEAT_PROBE_STRAYS = 2` to `3` | the listed misses `test_histogram.py::test_three_strays_in_the_probes_do_not_hide_the_repeat` and `test_tenth_rate_tone_with_a_three_sample_start_up_is_still_rejected`, which pass on the mutant and so fail as strict listed misses |
+| `speed.py:82`, histogram tone target 0.1 to 0.11 of the rate | `test_speed.py::test_histogram_tone_lies_at_the_largest_prime_below_a_tenth` |
+
+The records written for the probe mutant show a real fault, given in
+"Sine-histogram DNL and INL".
+`test_two_strays_in_the_probes_do_not_hide_the_repeat` and
+`test_three_strays_outside_the_probes_do_not_hide_the_repeat` hold the
+cases around it.
+
+One survivor is left alive.
+
+| Mutant at 7369624 | Why no test kills it |
+|---|---|
+| `speed.py:84`, histogram tone `1.01` to `-1.01` | The flipped tone is the same tone half a period later. With a prime cycle count the record holds the same phases in another order, so the benchmark times the same measurement, and it prints only times. One run of a script that built both records of 10^7 codes with numpy 2.4.6 found two samples moved by one code through rounding at a threshold, and DNL and INL within 0.0005 LSB of each other. |
