@@ -56,8 +56,9 @@ Severity
      - ``signoff run signoff/tah.toml`` in CI compares the lock. The
        schematic items of sfdr, sndr, supply_current and clock_gap pass at
        all 9 points, and the fault boost_cap_tenth names
-       ``spec:sfdr/schematic`` and is caught. clock_gap's fault and
-       ktc_agreement are open (step 4).
+       ``spec:sfdr/schematic`` and is caught. clock_gap's fault is open
+       (step 4), and ktc_agreement passes on the schematic at its one point
+       (doc/noise.md).
    * - DR-2
      - ``cap_mim_m3_1`` and the extracted R and C carry no voltage in their
        names, so a rule that fails on an unreadable limit failed soa at all
@@ -79,7 +80,11 @@ Severity
        (DR-26). The bw bench judges f3db at the bottom, middle and top of the
        range.
      - ``signoff sim signoff/tah.toml hold --corner ss`` gives 2.399 pF on the
-       extracted ``tah_hold`` (doc/budget.md). The bw bench is open (step 4).
+       extracted ``tah_hold`` (doc/budget.md). The bw bench prints f3db at
+       0.65, 1.65 and 2.65 V, and the least of the 12 points on the
+       schematic is 442.247 MHz, at ss, 125 C and 2.65 V (doc/bw.md).
+       ``tests/test_bw.py`` passes. Done for the schematic. The extracted
+       netlist waits for the layout.
    * - DR-4
      - The key ``tah:spec:ROW*`` still covers ``ROW/schematic`` after it
        first passes, so a later schematic miss stays green until the layout
@@ -135,8 +140,13 @@ Severity
      - high
      - Ron comes from a small DC current step at the pins in track, and Ch
        from .ac at vout in hold. Benches probe only pins and labelled nets.
-     - ``benches/hold.sp`` and ``benches/switch_off.sp`` probe pins only. The
-       noise and bw benches are open (step 4).
+     - ``benches/hold.sp`` and ``benches/switch_off.sp`` probe pins only.
+       ``benches/bw_ron.sp`` measures Ron with a 20 uA step into vout in
+       track and Ch with .ac at vout in hold, pins only, and its pole lies
+       within 0.6 % of the bw bench's f3db at ss and 125 C and at ss and
+       -40 C (doc/bw.md). The noise bench reads Ron from current steps
+       at vout in track and Ch from .ac at vout, pins only (doc/noise.md).
+       Done for the schematic.
    * - DR-10
      - The switch was sized for bandwidth. With the body at vss the Ron swing
        holds SFDR near 60 dB, and a wider switch adds signal-dependent
@@ -156,7 +166,9 @@ Severity
        over the gates between the straps.
      - ``signoff sim signoff/tah.toml switch_off`` gives 0.243 fF extracted at
        tt, ss and ff, against 4.06 fF without shields (doc/budget.md). The
-       whole block is open (step 6).
+       feedthrough bench gives -120.89 dB at the worst of 12 points on the
+       schematic of the whole block (doc/feedthrough.md). The extracted
+       block is open (step 6).
    * - DR-12
      - A trnoise step far below RC forces about 1.8 million time points a
        record, and a 15 percent check on a 256-sample variance fails a
@@ -167,7 +179,10 @@ Severity
        10 percent.
      - The fft bench steps its trnoise source once per sample with knots
        at the sampling instants and passes sndr at all 9 points. The noise
-       bench is open (step 4).
+       bench judges the rms of 1024 held samples at tt, and eight runs on
+       the schematic gave ktc_error_pct from 0.22 to 3.58 percent
+       (doc/noise.md). Its run takes 265 to 326 s. The extracted item waits
+       for the layout.
    * - DR-13
      - A p-well tied to vin in hold forward-biases into the hold node and
        clamps vout near vin - 0.6 V.
@@ -192,7 +207,10 @@ Severity
        about 46 uV of kT/C over about 27 uV of mismatch.
      - low
      - The pedestal bench carries no trnoise.
-     - The pedestal bench (step 4). Open.
+     - ``benches/pedestal_bench.spice`` holds vin at 1.65 V DC with no
+       noise source. 30 samples at tt and 27 C on the schematic gave a
+       sigma of 18.9 uV (doc/pedestal.md). The extracted netlist waits for
+       the layout. Done on the schematic.
    * - DR-16
      - The gate was pulled to vss only while hld was high. In the gap after
        trk falls, after ben falls and in reset, the gate floats high and vout
@@ -202,8 +220,12 @@ Severity
        low, and let hld only recharge the boost capacitor. The feedthrough
        bench runs in all four off states and reports the worst.
      - ``tah_switch`` pulls the gate down whenever trk or ben is low. The
-       fft bench passes at all 9 points. The feedthrough bench in the four
-       off states is open (step 4).
+       fft bench passes at all 9 points. The feedthrough bench enters each
+       of the four off states from a track phase and gives -120.89 dB at the
+       worst of 12 points on the schematic. With the pull-down driven by hld
+       it reads about 0 dB in the other three states, and
+       ``tests/test_feedthrough.py`` runs that case (doc/feedthrough.md).
+       Done for the schematic.
    * - DR-17
      - No binding figure was checked under mismatch, so a dummy switch that
        cancels channel charge passes on nominal devices and misses on real
@@ -305,7 +327,9 @@ Severity
      - A budget of 332 ohm into 2.40 pF gives 199.8 MHz, below the row.
      - low
      - The budget is 331 ohm.
-     - doc/budget.md states 331 ohm. The bw bench is open (step 4).
+     - doc/budget.md states 331 ohm. The bw_ron deck measures 155.75 ohm at
+       ss, 125 C and 2.65 V and 89.45 ohm at -40 C on the schematic
+       (doc/bw.md). Done for the schematic.
    * - DR-27
      - If trk came first after ben rises, the first track phase found the
        boost capacitor empty, and the fft bench's 8 warm-up samples hid it.
@@ -374,7 +398,10 @@ Severity
        DR-29 damp it.
      - ``-D fft_deck=fft_full_quiet`` completes at all 9 points, also on
        the redesigned switch, and forced gaps of 1 to 30 fs before every
-       kind of edge complete (doc/fft.md). Done for the schematic.
+       kind of edge complete (doc/fft.md). The feedthrough bench completes
+       at all 12 points and with the stand-ins at its worst point
+       (doc/feedthrough.md), and the bw bench's CI and full-length decks
+       complete at all 12 points (doc/bw.md). Done for the schematic.
    * - DR-33
      - Single draws of a bench with trnoise were reported as the design's
        figures.
@@ -383,15 +410,22 @@ Severity
        gives the spread over at least six draws at the worst point.
      - doc/fft.md gives six draws at ss and 125 C, the worst point of the
        redesigned switch, beside the figures with the noise at zero, and
-       names each probe figure as one draw. Done for the schematic.
+       names each probe figure as one draw. doc/noise.md gives eight draws
+       of the noise bench at tt beside its run with the noise at zero. Done
+       for the schematic.
    * - DR-34
      - The clock's dac_bridge had a fixed 3.3 V high level, so a run at
        another vdd overdrove or underdrove every logic input.
      - medium
      - The clock's high level is the bench's vdd, and the clock model
        reads reset and run at half of it.
-     - The fft and soa benches use ``{vdd}``. A run at ``--at vdd=3.0``
-       gave trk, hld and ben a high level of 3.000 V (doc/fft.md). Done.
+     - The fft, soa and pedestal benches use ``{vdd}``. A run at
+       ``--at vdd=3.0`` gave trk, hld and ben a high level of 3.000 V
+       (doc/fft.md), and the same with the bw bench's sources
+       (doc/bw.md). The feedthrough bench drives its pins to ``{vdd}``
+       and its post script fails a pin more than a tenth of vdd from its
+       level; at ``--at vdd=3.0`` the pins reached 3.000 V
+       (doc/feedthrough.md). Done.
    * - DR-35
      - In a reset entered from track at vin 2.65 V the top plate sits near
        5.9 V, so a ben-low precharge that starts at once would take a

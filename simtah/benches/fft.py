@@ -10,7 +10,7 @@ import sys
 import numpy as np
 
 from simtah.measure import spectrum
-from simtah.measure.waveform import check_time, crossings, read_raw
+from simtah.measure.waveform import check_time, crossings, read_pairs, read_raw
 
 # Record description written by the deck
 RECORD_KEYS = {"samples": int, "cycles": int, "first_sample": float, "period": float, "read_offset": float}
@@ -20,30 +20,9 @@ def read_record(path):
     """Return the record description of fft_record.txt as a dict.
 
     The file holds one line of key and value pairs, as the deck echoes it.
-    Raises ValueError on a missing key, an unknown key or an unreadable value.
+    Raises ValueError on a missing, unknown or repeated key or an unreadable value.
     """
-    with open(path) as handle:
-        words = handle.read().split()
-    if len(words) % 2:
-        raise ValueError(f"{path}: expected key and value pairs, got {len(words)} words")
-    record = {}
-    for key, value in zip(words[0::2], words[1::2]):
-        if key not in RECORD_KEYS:
-            raise ValueError(f"{path}: unknown key '{key}'")
-        try:
-            number = float(value)
-        except ValueError as error:
-            raise ValueError(f"{path}: unreadable value '{value}' of '{key}'") from error
-        if not np.isfinite(number) or number <= 0:
-            raise ValueError(f"{path}: '{key}' must be a positive finite number, got {value}")
-        if RECORD_KEYS[key] is int:
-            if number != int(number):
-                raise ValueError(f"{path}: '{key}' must be a whole number, got {value}")
-            number = int(number)
-        record[key] = number
-    missing = sorted(set(RECORD_KEYS) - set(record))
-    if missing:
-        raise ValueError(f"{path}: missing {', '.join(missing)}")
+    record = read_pairs(path, RECORD_KEYS)
     if record["samples"] < 2:
         raise ValueError(f"{path}: a record needs at least 2 samples, got {record['samples']}")
     return record

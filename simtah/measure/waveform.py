@@ -123,3 +123,38 @@ def trk_instants(time, trk, edge, start, stop, upper, hint=""):
     if not starts.size:
         raise ValueError(f"trk starts to fall before the window{hint}")
     return trk_fall, float(starts[-1])
+
+
+def read_pairs(path, keys):
+    """Return the key and value pairs of a record file that a deck echoes, as a dict.
+
+    keys gives the type, int or float, of every key the file must hold.
+    Raises ValueError on a missing, unknown or repeated key, an unreadable
+    value, a value that is not positive and finite, or a whole number that
+    is not whole.
+    """
+    with open(path) as handle:
+        words = handle.read().split()
+    if not words or len(words) % 2:
+        raise ValueError(f"{path}: expected key and value pairs, got {len(words)} words")
+    record = {}
+    for key, value in zip(words[0::2], words[1::2]):
+        if key not in keys:
+            raise ValueError(f"{path}: unknown key '{key}'")
+        if key in record:
+            raise ValueError(f"{path}: key '{key}' given twice")
+        try:
+            number = float(value)
+        except ValueError as error:
+            raise ValueError(f"{path}: unreadable value '{value}' of '{key}'") from error
+        if not np.isfinite(number) or number <= 0:
+            raise ValueError(f"{path}: '{key}' must be a positive finite number, got {value}")
+        if keys[key] is int:
+            if number != int(number):
+                raise ValueError(f"{path}: '{key}' must be a whole number, got {value}")
+            number = int(number)
+        record[key] = number
+    missing = [key for key in keys if key not in record]
+    if missing:
+        raise ValueError(f"{path}: missing {', '.join(missing)}")
+    return record

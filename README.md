@@ -66,5 +66,5 @@ machine's own, and `.ci/run` stops at once if one is missing.
 | `simtah/benches/` | post scripts of the benches, the commands of the soa and start-up benches, the fft warm-up check, the turn-off edge plot and its slope against vin, and the writer of the stand-in probe copy |
 | `simtah/checks/` | the terminal-voltage and junction check that the soa bench runs |
 | `signoff/` | configuration, locked specification, pending list |
-| `tests/` | pytest tests of the generators, the junction areas, the measurements, the post scripts, the soa check and the design review table, with the records the project writes in `tests/cases/` and the fault patches in `tests/faults/` |
-| `doc/` | layout, measurement, fft bench and soa bench guides, the record of the precharge attempts, the design review table `doc/design_review.rst`, time and capacitance budget |
+| `tests/` | pytest tests of the generators, the junction areas, the measurements, the post scripts, the soa check, the clock fault and the design review table, with the records the project writes in `tests/cases/` and the fault patches in `tests/faults/` |
+| `doc/` | layout and measurement guides, the guides of the fft, soa, bw, feedthrough, noise and pedestal benches, the record of the precharge attempts, the design review table `doc/design_review.rst`, time and capacitance budget |

@@ -73,21 +73,63 @@ at the peak for thousands of samples.
 ## Benches
 
 `signoff run` runs the fft bench for the rows sfdr, sndr, supply_current and
-clock_gap, and the soa bench for the rows soa and junction_bias, once each
-at each of the 12 points. The fault boost_cap_tenth runs the fft bench 12
-times more on its patched copy, for the sfdr row. The other benches are for
-characterisation and run by `signoff sim`.
+clock_gap, the soa bench for the rows soa and junction_bias, the bw bench
+for the row bandwidth and the feedthrough bench for the row feedthrough,
+once each at each of the 12 points. It runs the noise bench once, at tt
+and 27 C, for the row ktc_agreement. The fault boost_cap_tenth runs the fft
+bench 12 times more on its patched copy, for the sfdr row. The fault
+overlapping_phases remakes the clock library in its copy and runs the fft
+bench 12 times more, for the clock_gap row. The stretch row pedestal_spread
+asks for 30 mismatch samples of the pedestal bench at tt. The other benches
+are for characterisation and run by `signoff sim`.
 
 | Bench | Runs in one `signoff run` | Time of one run | What it prints |
 |---|---|---|---|
-| `fft`, 64 samples with 31 cycles | 12, and 12 more in the fault copy | 26.7 to 31.5 s | `hold_pf`, `ktc_uv`, `sfdr_db`, `sndr_db`, `enob`, `idd_ua`, `clock_gap_ns` |
+| `fft`, 64 samples with 31 cycles | 12, and 12 more in each of the two fault copies | 26.7 to 31.5 s | `hold_pf`, `ktc_uv`, `sfdr_db`, `sndr_db`, `enob`, `idd_ua`, `clock_gap_ns` |
+| `bw`, nine tones at three levels, 1266 ns | 12 | 8.2 s alone at tt and 27 C, 6.2 to 9.1 s apart in a run of all 12 points on one core (doc/bw.md) | `f3db_mhz` at each level |
+| `bw_full`, 25 tones, outside CI | none | 29.7 s at ss and 125 C | the same as `bw` |
+| `bw_ron`, the cross-check of `bw` | none | 7.4 s of `signoff sim` at ss and 125 C | `ron_ohm`, `f_rc_mhz`, `hold_pf` |
+| `noise`, `.ac`, 1.3 us of current steps in track, `.noise`, then 1024 held samples at a DC input | 1 | 265 to 326 s, two at once on 2 cores | `hold_pf`, `ron_ohm`, `ktc_uv`, `hand_uv`, `trnoise_uv`, `ktc_error_pct` |
+| `noise_quiet`, the same with the noise at zero, outside CI | none | 282 s | the same as `noise` |
 | `soa`, 6806 ns from power-up, the floor operating point and 2106 ns of restart from the floors | 12 | 19 to 25 s, four at once on 4 cores | `margin_v`, `forward_v`, the booster's peaks and boosts, the restart's boosts and sample count, and notes |
 | `startup`, 2 ms from power-up, outside CI | none | 1633 to 1694 s, four at once on 4 cores | `startup_samples`, `startup_us`, the top plate's first and final levels, `late_error_mv`, the final peaks of pg and pgb |
 | `fft_full`, 256 samples with 127 cycles, outside CI | none | 54.4 s, before the junction areas | the same as `fft` |
 | `fft_full_quiet`, the same with the noise at zero, outside CI | none | 106 to 126 s, eight at once on 8 cores | the same as `fft` |
 | `fft_probe_quiet`, 64 samples with the noise at zero and the booster's nets saved, outside CI | none | about the time of `fft` | the same as `fft` |
+| `feedthrough`, four transients of 1.4 us, one for each off state | 12 | 1.8 to 2.5 s, one at a time on 1 core | `ft_db` once for each state |
+| `feedthrough_ac` | none | one `.ac` point for each off state | `ac_db` once for each state |
+| `pedestal`, 1.249 us at 1.65 V DC, three steps after 8 warm-up samples | 30 mismatch samples at tt | 3.35 s alone on one core, 101.6 s for the 30 with two sharing one core | `pedestal_mv`, `pedestal_first_mv`, `pedestal_drift_uv`, `hold_ns` |
 | `hold` | none | one `.ac` point | `c_pf`, the capacitance from vout to vss |
 | `switch_off` | none | one `.ac` point | `c_vin_vout_ff`, C(vin, vout) with the gate at vss |
+
+The feedthrough times are the time from the deck that signoff writes to
+its `post.log`, in the four single-point runs that doc/feedthrough.md
+lists, on the schematic in the work tree of issue 22. The pedestal times
+are from the deck that signoff writes to the last file of its folder, in
+the runs of doc/pedestal.md on a scratch clone of commit 77ebb7c under
+`taskset -c 6`. signoff ran two samples at a time on that one core even
+with `-j 1`.
+
+The noise bench's times come from eight runs of `signoff sim
+signoff/tah.toml noise --schematic --corner tt --at temp=27 -j 1` in the
+work tree of issue 22, each under `taskset` on one of two cores with two at
+once, from the deck that signoff writes into the run folder to the last file
+of the folder (doc/noise.md). One run is 18 to 22 times the architecture's
+15 s bound of a CI-length run, and the bench has no shorter form, since the
+row asks for at least 1024 samples (DR-12). On 2 cores it adds at least half of
+its run time to the wall time of `signoff run`, about 2.4 minutes, if
+signoff keeps both cores busy meanwhile, and its whole run time if it starts
+last. No CI run has measured it yet.
+
+The figures `trnoise_uv` and `ktc_error_pct` carry one draw of the noise
+source, against the specification's limit of at most 10 percent on
+ktc_agreement. Over the eight runs
+`trnoise_uv` went from 43.3764 to 45.6847 uV (mean 44.765, standard
+deviation 0.726 uV) against a `ktc_uv` of 44.9849 uV, and `ktc_error_pct`
+from 0.2206 to 3.5757 percent. The rms of 1024 samples scatters by about
+1 / sqrt(2 x 1024), 2.21 percent, so the worst draw lies 2.9 standard
+deviations inside the limit, and a correct circuit sits 4.35 of them from
+the nearer limit.
 
 The soa and startup times of the work tree of issue 31 are the time from
 the deck that the command writes to its last raw file, in the run folders
@@ -181,8 +223,10 @@ the model alone, which is pessimistic for bandwidth and optimistic for kT/C.
 At ss the extracted 2.40 pF exceeds the 2.25 pF on which the first
 on-resistance budget was set. Into 2.40 pF, 332 ohm gives 199.8 MHz, just
 below the row, so the budget for the switch is 331 ohm at ss, 125 C and the
-top of the input range (DR-26 of the design review). The bw bench will judge
-the bandwidth on the whole block.
+top of the input range (DR-26 of the design review). The bw bench judges
+the bandwidth on the whole block. On the schematic the switch has
+155.75 ohm there at 125 C and 89.45 ohm at -40 C, and the least f3db is
+442.247 MHz (doc/bw.md).
 
 ## Switch coupling in hold
 

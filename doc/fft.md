@@ -43,6 +43,19 @@ capacitance and sets the noise source to the result. The transient writes
 | `idd_ua` | post script | mean current from vdd over the 63 whole periods from the first to the last sample | at most 300 uA |
 | `clock_gap_ns` | post script | least time with trk and hld both below vdd/2 before either rises | at least 1 ns |
 
+The overlapping_phases fault guards `clock_gap_ns`. Its patch,
+`tests/faults/overlapping_phases.patch`, keeps hld high through the first
+track tick in `rtl/tah_clock.v`, so trk and hld overlap for one tick of
+6.25 ns in every sample. The fft bench loads the clock library and not the
+RTL, so the fault's entry in `signoff/tah.toml` remakes the library in the
+fault copy with `make -B clock`. signoff copies the build folder into the
+fault copy, so the copy builds its own library and leaves the project's
+alone. In the run of `signoff run signoff/tah.toml --only faults -j 1` on
+the work tree of issue 22, based on commit 77ebb7c, the fault copy printed
+`clock_gap_ns` of -6.2500 at all twelve points, and the clean run 6.2500.
+The Icarus bench fails on the patched RTL too, as `tests/test_clock_faults.py`
+checks.
+
 The spectral figures follow the conventions of "Measurement core", section
 "Spectral figures", with harmonics 2 to 9 folded and no window.
 

@@ -24,6 +24,7 @@ from their post scripts, and you can call it on any record of your own.
 | | `nearest(instants, edge)` | the instant nearest to edge |
 | | `first_fall(time, values, level, after, what, hint)` | the first fall through level after an instant, or an error naming what |
 | | `trk_instants(time, trk, edge, start, stop, upper, hint)` | the trk fall nearest to edge and the last instant before it at upper times trk's level |
+| | `read_pairs(path, keys)` | the key and value pairs that a deck echoes into a record file, each key of keys present once with a positive value |
 
 ## Spectral figures
 
