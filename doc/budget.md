@@ -8,25 +8,23 @@ whenever a bench or a layout changes.
 
 You can compare each step with the budget that the architecture gives it for
 a 2-core machine. The figures come from `.ci/run` on a clean clone of commit
-77ebb7c, "Gather raw reading and edge finding in simtah.measure.waveform",
-with an empty HOME, run under `taskset -c 0,1` on an 8-core machine, so that
-two cores were used. Simulations of other work ran on the other six cores at
-the same time. They are the step times that `.ci/run` prints and the check
-times that signoff prints in the same run.
+7963b38, "Add the bw, feedthrough, noise and pedestal benches", with an empty
+HOME, run under `taskset -c 0,1` on an 8-core machine, so that two cores
+were used. They are the step times that `.ci/run` prints and the check times
+that signoff prints in the same run.
 
 | Step | Measured on 2 cores | Budget on 2 cores |
 |---|---|---|
-| apt packages and tool check | 3 s | 5 min for installs and venv |
+| apt packages and tool check | 2 s | 5 min for installs and venv |
 | venv and pip packages, matplotlib, docutils and adctoolbox with scipy included | 23 s | (in the line above) |
-| pytest, 544 tests and 5 listed misses | 22.2 s | 4 min |
-| `signoff run signoff/tah.toml`, spec check, 12 fft runs and 12 soa runs, each soa run with its floor operating point and restart | 286 s | 30 min for the whole signoff run |
-| `signoff run signoff/tah.toml`, fault check, 12 fft runs in the copy of boost_cap_tenth | 132 s | (in the line above) |
-| whole `.ci/run` | 478 s | 60 min |
+| pytest, 691 tests and 5 listed misses | 27.8 s | 4 min |
+| `signoff run signoff/tah.toml`, spec check, 12 runs each of fft, soa, bw and feedthrough, one noise run and 30 pedestal samples | 612 s | 30 min for the whole signoff run |
+| `signoff run signoff/tah.toml`, fault check, 12 fft runs in each of the copies of boost_cap_tenth and overlapping_phases | 277 s | (in the line above) |
+| whole `.ci/run` | 951 s | 60 min |
 
-The run of commit 3d7821c, before the restart from the floors, took 523 s,
-with 284 s for the spec check and 195 s for the fault check. The pytest
-step grew with the start-up, warm-up and input-first tests, the last of
-which runs ngspice twice.
+The run of commit 77ebb7c, before the benches of issue 22, took 478 s,
+with 286 s for the spec check and 132 s for the fault check, while
+simulations of other work ran on the other six cores.
 
 The clock bench, the layouts, the clock library and the other signoff
 checks take the rest, about 10 s. The run of commit 17b5dde took 412 s at
@@ -35,10 +33,12 @@ ss_rc_low adds three fft and three soa runs to the spec check and three fft
 runs to the fault check, the retired entry boost_cap_tenth_junction takes
 nine soa runs away, and the booster makes each run a few seconds longer.
 
-At schematic speed the whole signoff run takes about 430 s, 7.2 minutes on
+At schematic speed the whole signoff run takes about 900 s, 15 minutes on
 2 cores, of its 30-minute slot. The architecture budgets the extracted
-netlist at 1.5 times the schematic's run time, about 12 minutes, which
-leaves room for the noise, bandwidth, feedthrough and pedestal benches.
+netlist at 1.5 times the schematic's run time, which makes about 22
+minutes with every bench of the specification in place. The noise bench's
+one run of about 5 minutes is the longest single step, 18 to 22 times the
+15 s bound of a CI-length run, since its row asks for 1024 samples.
 The ratio is measured on the extracted `tah_switch` in step 6 (DR-42).
 
 ## Measurement speed
