@@ -503,17 +503,6 @@ def test_missing_clock_library_fails(tmp_path):
         run_figures(folder, root)
 
 
-@pytest.mark.parametrize("control, message", [
-    ("echo Timestep too small", "Timestep too small"),
-    ("quit 3", "status 3"),
-], ids=["stalled", "exit status"])
-def test_ngspice_failure_is_reported(tmp_path, control, message):
-    print(f"deck whose control section runs '{control}'")
-    (tmp_path / soa.DECK).write_text(f"failing deck\nr1 a 0 1k\nv1 a 0 1\n.control\nop\n{control}\n.endc\n.end\n")
-    with pytest.raises(ValueError, match=message):
-        soa.run_ngspice(str(tmp_path))
-
-
 def raw_waves(nodes, delay=0.0):
     """Return nodes as raw file vectors, with time moved delay ns later."""
     waves = {name if name == "time" else f"v({name})": values for name, values in nodes.items()}
@@ -959,26 +948,3 @@ def test_floors_of_driven_pins_alone_fail():
     print("floor levels of vin and vdd only")
     with pytest.raises(ValueError, match="does not drive"):
         soa.initial_conditions({"vin": 1.65, "vdd": 3.3})
-
-
-@pytest.mark.parametrize("log, fails", [
-    ("Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\n"
-     "Note: Starting true gmin stepping\nNote: True gmin stepping completed\n", False),
-    ("Warning: source stepping failed\nNote: Transient op started\nNote: Transient op finished successfully\n",
-     True),
-], ids=["converged by gmin stepping", "transient op"])
-def test_operating_point_from_the_transient_fallback_fails(log, fails):
-    print(f"log:\n{log}")
-    if fails:
-        with pytest.raises(ValueError, match="transient operating point"):
-            soa.check_operating_point(log, "soa_ngspice.txt")
-    else:
-        soa.check_operating_point(log, "soa_ngspice.txt")
-
-
-def test_ngspice_run_that_falls_back_to_the_transient_op_fails(tmp_path):
-    print("deck whose operating point skips every method but the transient one")
-    (tmp_path / soa.DECK).write_text("fallback deck\nr1 a 0 1k\nv1 a 0 1\n"
-                                     ".options noopiter gminsteps=0 srcsteps=0\n.control\nop\n.endc\n.end\n")
-    with pytest.raises(ValueError, match="transient operating point"):
-        soa.run_ngspice(str(tmp_path))

@@ -175,7 +175,7 @@ def prepared(tmp_path, monkeypatch, samples=SAMPLES):
     (root / "build" / "clock" / "tah_clock.so").write_bytes(b"")
     environment(monkeypatch, folder)
     monkeypatch.setenv("SIGNOFF_STARTUP_SAMPLES", str(samples))
-    monkeypatch.setattr(soa, "run_ngspice", lambda folder, *names: None)
+    monkeypatch.setattr(startup, "run_ngspice", lambda folder, *names: None)
     monkeypatch.chdir(root)
     return folder
 

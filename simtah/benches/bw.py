@@ -9,6 +9,7 @@ import sys
 
 import numpy as np
 
+from simtah.benches.ngspice import signoff_environment
 from simtah.measure.waveform import check_time, read_raw
 
 # Gain at the -3 dB frequency, as a ratio of amplitudes
@@ -198,11 +199,8 @@ def write_response(path, record, gains):
 
 def main():
     """Print f3db_mhz at each level of the run in $SIGNOFF_DIR."""
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("bw: SIGNOFF_DIR must be set", file=sys.stderr)
-        return 1
     try:
+        folder, = signoff_environment(("SIGNOFF_DIR",))
         record, gains, results = figures(folder)
         write_response(os.path.join(folder, "bw_response.txt"), record, gains)
     except (OSError, ValueError) as error:

@@ -12,6 +12,7 @@ import sys
 
 import numpy as np
 
+from simtah.benches.ngspice import POST_VARIABLES, check_operating_point, signoff_environment
 from simtah.measure.waveform import check_time, read_pairs, read_raw
 
 # Off states in the order the deck runs them, with the levels of trk, hld
@@ -45,9 +46,8 @@ LEAST_OUTPUT = 1e-12
 # Largest distance of a clock pin from its state level, as a fraction of vdd
 PIN_TOLERANCE = 0.1
 
-# ngspice's words for a solved start of a transient and for its fallback
+# ngspice's words for a solved start of a transient
 SOLVED_START = "initial transient solution"
-FALLBACK = "transient op started"
 
 
 def read_record(path):
@@ -68,9 +68,7 @@ def check_log(path, runs):
     """
     with open(path) as handle:
         text = handle.read().lower()
-    if FALLBACK in text:
-        raise ValueError(f"{path}: ngspice found no operating point and fell back to its "
-                         f"transient operating point")
+    check_operating_point(text, path)
     solved = text.count(SOLVED_START)
     if solved != runs:
         raise ValueError(f"{path}: expected {runs} solved transient starts, found {solved}")
@@ -170,12 +168,8 @@ def worst(results):
 
 def main():
     """Print ft_db of each off state of the run in $SIGNOFF_DIR."""
-    folder = os.environ.get("SIGNOFF_DIR")
-    vdd = os.environ.get("SIGNOFF_VDD")
-    if not folder or not vdd:
-        print("feedthrough: SIGNOFF_DIR and SIGNOFF_VDD must be set", file=sys.stderr)
-        return 1
     try:
+        folder, vdd = signoff_environment(POST_VARIABLES)
         results = figures(folder, float(vdd))
     except (OSError, ValueError) as error:
         print(f"feedthrough: {error}", file=sys.stderr)

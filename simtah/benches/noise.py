@@ -11,6 +11,7 @@ import sys
 import numpy as np
 
 from simtah.benches.fft import held_samples
+from simtah.benches.ngspice import POST_VARIABLES, signoff_environment
 from simtah.measure.waveform import read_pairs, read_raw
 
 # Files of one run
@@ -106,13 +107,8 @@ def figures(folder, vdd, temp_c):
 
 def main():
     """Print the figures of the run in $SIGNOFF_DIR."""
-    folder = os.environ.get("SIGNOFF_DIR")
-    vdd = os.environ.get("SIGNOFF_VDD")
-    temp = os.environ.get("SIGNOFF_TEMP")
-    if not folder or not vdd or not temp:
-        print("noise: SIGNOFF_DIR, SIGNOFF_VDD and SIGNOFF_TEMP must be set", file=sys.stderr)
-        return 1
     try:
+        folder, vdd, temp = signoff_environment(POST_VARIABLES + ("SIGNOFF_TEMP",))
         results = figures(folder, float(vdd), float(temp))
     except (OSError, ValueError) as error:
         print(f"noise: {error}", file=sys.stderr)

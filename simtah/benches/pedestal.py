@@ -10,6 +10,7 @@ import sys
 
 import numpy as np
 
+from simtah.benches.ngspice import POST_VARIABLES, signoff_environment
 from simtah.measure.waveform import check_time, crossings, read_pairs, read_raw
 
 # Record description written by the deck
@@ -82,12 +83,8 @@ def figures(folder, vdd):
 
 def main():
     """Print the figures of the run in $SIGNOFF_DIR."""
-    folder = os.environ.get("SIGNOFF_DIR")
-    vdd = os.environ.get("SIGNOFF_VDD")
-    if not folder or not vdd:
-        print("pedestal: SIGNOFF_DIR and SIGNOFF_VDD must be set", file=sys.stderr)
-        return 1
     try:
+        folder, vdd = signoff_environment(POST_VARIABLES)
         results = figures(folder, float(vdd))
     except (OSError, ValueError) as error:
         print(f"pedestal: {error}", file=sys.stderr)

@@ -13,18 +13,18 @@ steady boost, and the samples that the restart from the floors needs.
 import math
 import os
 import re
-import subprocess
 import sys
 from dataclasses import dataclass
 
 import numpy as np
 
+from simtah.benches.ngspice import (CLOCK_LIBRARY, COMMAND_VARIABLES, check_clock_library, run_ngspice,
+                                     signoff_environment)
 from simtah.checks import soa
 from simtah.measure.waveform import read_raw
 
 # Bench files, from the project's root
 BODY = "benches/soa_bench.spice"
-CLOCK_LIBRARY = "build/clock/tah_clock.so"
 DECK = "soa.sp"
 RAW = "soa.raw"
 LOG = "soa_ngspice.txt"
@@ -263,10 +263,10 @@ def restart_stimulus():
     return [f"vin vin 0 {pwl(shifted(vin, delay))}", f"vrst rst_a 0 {pwl(reset)}", "vrun run_a 0 dc {vdd}"]
 
 
-def deck_head(title, root, header, netlist):
+def deck_head(title, root, header, netlist, command="simtah.benches.soa"):
     """Return the first lines of a deck, which include the kit, the netlist, the clock and the body."""
     return [
-        f"* {title}, written by python -m simtah.benches.soa",
+        f"* {title}, written by python -m {command}",
         f".include {header}",
         f".include {netlist}",
         f'.model tah_clock d_cosim simulation="{os.path.join(root, CLOCK_LIBRARY)}" delay=1p',
@@ -394,35 +394,6 @@ def write_restart_deck(folder, root, header, netlist, nets, floors):
         ".end",
     ]
     return write_lines(folder, RESTART_DECK, lines)
-
-
-def check_operating_point(text, log_path):
-    """Raise ValueError when ngspice found no operating point and fell back to its transient one.
-
-    That fallback runs a transient of a fixed length from a start of its
-    own, so the state it leaves depends on its settings and is not an
-    operating point of the circuit.
-    """
-    if "transient op started" in text.lower():
-        raise ValueError(f"ngspice found no operating point and fell back to its transient operating "
-                         f"point, see {log_path}")
-
-
-def run_ngspice(folder, deck=DECK, log_name=LOG):
-    """Run a deck in folder; raise ValueError when the run fails or stops early."""
-    log_path = os.path.join(folder, log_name)
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
-    with open(log_path, "w") as log:
-        status = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=log,
-                                stderr=subprocess.STDOUT, env=environment).returncode
-    with open(log_path) as log:
-        text = log.read()
-    if status:
-        raise ValueError(f"ngspice exited with status {status}, see {log_path}")
-    for message in ("Timestep too small", "simulation(s) aborted", "could not load"):
-        if message.lower() in text.lower():
-            raise ValueError(f"ngspice reported '{message}', see {log_path}")
-    check_operating_point(text, log_path)
 
 
 def state(nodes, net, instant, vdd):
@@ -673,7 +644,7 @@ def figures(folder, root, header, netlist, vdd, ramp=SUPPLY_RAMP):
     # Simulate from a dead supply
     delay = release_delay(ramp)
     write_deck(folder, root, header, netlist, nets, ramp)
-    run_ngspice(folder)
+    run_ngspice(folder, DECK, LOG)
     whole = soa.node_waves(read_raw(os.path.join(folder, RAW)))
     nodes = moved(whole, delay)
     check_events(nodes, vdd)
@@ -723,29 +694,10 @@ def figures(folder, root, header, netlist, vdd, ramp=SUPPLY_RAMP):
     return lines
 
 
-def check_clock_library(root):
-    """Raise ValueError when the clock library is not built under root."""
-    clock = os.path.join(root, CLOCK_LIBRARY)
-    if not os.path.isfile(clock):
-        raise ValueError(f"the clock library {clock} is missing; run make clock")
-
-
-def signoff_environment():
-    """Return (folder, header, netlist, vdd) of a command bench from the variables that signoff sets.
-
-    Raises ValueError naming every variable that is not set.
-    """
-    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD")
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise ValueError(f"{', '.join(missing)} must be set")
-    return tuple(os.environ[name] for name in names)
-
-
 def main():
     """Run the bench in $SIGNOFF_DIR and print its figures."""
     try:
-        folder, header, netlist, vdd = signoff_environment()
+        folder, header, netlist, vdd = signoff_environment(COMMAND_VARIABLES)
         ramp = float(os.environ.get("SIGNOFF_RAMP_NS", SUPPLY_RAMP))
         print(f"soa: {len(EVENTS)} events, {stop_time() + release_delay(ramp):.0f} ns, supply ramp "
               f"{ramp:g} ns, then a restart from the floors, in {folder}", file=sys.stderr)

@@ -16,6 +16,7 @@ import sys
 import numpy as np
 
 from simtah.benches import soa
+from simtah.benches.ngspice import COMMAND_VARIABLES, check_clock_library, run_ngspice, signoff_environment
 from simtah.checks import soa as soa_check
 from simtah.measure.waveform import crossings, read_raw
 
@@ -56,12 +57,7 @@ def write_deck(folder, root, header, netlist, samples):
     saves = " ".join(f"v({net})" for net in SAVED)
     reset = soa.pwl([(0.0, 0), (soa.FIRST_RELEASE, 0), (soa.FIRST_RELEASE + soa.EDGE, "{vdd}")])
     lines = [
-        "* start-up bench of tah, written by python -m simtah.benches.startup",
-        f".include {header}",
-        f".include {netlist}",
-        f'.model tah_clock d_cosim simulation="{os.path.join(root, soa.CLOCK_LIBRARY)}" delay=1p',
-        f".include {os.path.join(root, soa.BODY)}",
-        "",
+        *soa.deck_head("start-up bench of tah", root, header, netlist, "simtah.benches.startup"),
         "* Input driven from 0 V before the supply ramps, then held, reset released once",
         soa.supply_line(soa.SUPPLY_RAMP),
         f"vin vin 0 {soa.pwl([(0.0, 0), (soa.INPUT_SLEW, INPUT_LEVEL)])}",
@@ -79,10 +75,7 @@ def write_deck(folder, root, header, netlist, samples):
         ".endc",
         ".end",
     ]
-    path = os.path.join(folder, DECK)
-    with open(path, "w") as handle:
-        handle.write("\n".join(lines) + "\n")
-    return path
+    return soa.write_lines(folder, DECK, lines)
 
 
 def hold_ends(nodes, vdd):
@@ -154,16 +147,16 @@ def figures(nodes, vdd, samples):
 def main():
     """Run the bench in $SIGNOFF_DIR and print its figures."""
     try:
-        folder, header, netlist, vdd = soa.signoff_environment()
+        folder, header, netlist, vdd = signoff_environment(COMMAND_VARIABLES)
         samples = int(float(os.environ.get("SIGNOFF_STARTUP_SAMPLES", SAMPLES)))
         if samples < 4:
             raise ValueError(f"{samples} samples, at least 4 needed")
 
         # Simulate
-        soa.check_clock_library(os.getcwd())
+        check_clock_library(os.getcwd())
         print(f"startup: {samples} samples, {stop_time(samples) * 1e-3:.1f} us, in {folder}", file=sys.stderr)
         write_deck(folder, os.getcwd(), header, netlist, samples)
-        soa.run_ngspice(folder, DECK, LOG)
+        run_ngspice(folder, DECK, LOG)
 
         # Read the top plate
         print("startup: reading the waveform", file=sys.stderr)

@@ -63,7 +63,7 @@ machine's own, and `.ci/run` stops at once if one is missing.
 | `schematic/` | hand-written SPICE subcircuits of each cell, `tah` and `tah_switch` among them |
 | `rtl/` | the clock model `tah_clock.v` and its Icarus bench |
 | `benches/` | ngspice decks and the stand-in capacitors of the probe copy |
-| `simtah/benches/` | post scripts of the benches, the commands of the soa and start-up benches, the fft warm-up check, the turn-off edge plot and its slope against vin, and the writer of the stand-in probe copy |
+| `simtah/benches/` | post scripts of the benches, the commands of the soa and start-up benches, the fft warm-up check, the ngspice run and environment helpers they share, the turn-off edge plot and its slope against vin, and the writer of the stand-in probe copy |
 | `simtah/checks/` | the terminal-voltage and junction check that the soa bench runs |
 | `signoff/` | configuration, locked specification, pending list |
 | `tests/` | pytest tests of the generators, the junction areas, the measurements, the post scripts, the soa check, the clock fault and the design review table, with the records the project writes in `tests/cases/` and the fault patches in `tests/faults/` |
