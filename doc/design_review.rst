@@ -14,9 +14,10 @@ added the findings SD-1 to SD-10 from its sizing runs, ngspice runs of
 exploration decks that the repository does not keep, outside CI at the 9
 points of tt, ss and ff, and the redesign of its precharge added SD-11 to
 SD-13 from the attempts in doc/attempts.md. The soa bench's starting state
-added SD-14 and SD-15. This table gives one row for each,
-with the case that fails, its severity, the fix in the plan or the reason for
-none, and the test or run that covers it with its status.
+added SD-14 and SD-15, and a clock run that did not start SD-16. This
+table gives one row for each, with the case that fails, its severity, the
+fix in the plan or the reason for none, and the test or run that covers it
+with its status.
 
 A step is a step of the architecture's order of work. "Open" means that the
 covering part has not landed yet, so the case stands in the reason of a row
@@ -1027,6 +1028,19 @@ Severity
      - ``tests/test_input_first.py`` runs both cases and keeps 2.65 V as a
        listed miss (doc/soa.md). Open until the datasheet states the
        condition or the design takes the input.
+   * - SD-16
+     - A run of the fft deck sometimes leaves ben at 0 V through the whole
+       transient while trk and hld still switch, which the clock's RTL
+       cannot do. Five of eleven runs at tt and 27 C in one stretch of a
+       day did so, sfdr near 30 dB, and nine later runs of the same deck
+       did not. Its figures then read as a failed switch, which nothing
+       told apart from a real miss.
+     - high
+     - None for the cause, which is not found. The fft post script fails a
+       record in which ben is low, so such a run stops with an error.
+     - ``tests/test_fft_post.py`` holds ben low just into and just out of
+       the record, and a run folder of the failure fails the post script
+       (doc/fft.md). Open until the cause is found.
 
 The review kept two points as they are. The variant rows hold the release
 until the differential and 5 V versions are built, since the pending list

@@ -17,7 +17,7 @@ HEADER = [
     "Test or run, and status",
 ]
 # Review findings, then the findings of the switch design
-FINDINGS = [f"DR-{number}" for number in range(1, 61)] + [f"SD-{number}" for number in range(1, 16)]
+FINDINGS = [f"DR-{number}" for number in range(1, 61)] + [f"SD-{number}" for number in range(1, 17)]
 SEVERITIES = {"high", "medium", "low"}
 
 
@@ -68,7 +68,7 @@ def check_review(text):
     # Check the identifiers in order
     identifiers = [cells[0] for cells in findings]
     if identifiers != FINDINGS:
-        raise ValueError(f"identifiers are {identifiers}, expected DR-1 to DR-60 and SD-1 to SD-15 in order")
+        raise ValueError(f"identifiers are {identifiers}, expected DR-1 to DR-60 and SD-1 to SD-16 in order")
     return findings
 
 

@@ -56,11 +56,12 @@ def phases(gap_before_hld, gap_before_trk, cycles=4, first_rise=20e-9, trk_high=
     return grid, trk, hld
 
 
-def write_run(folder, drop=None, swap=None):
+def write_run(folder, drop=None, swap=None, ben_low=None):
     """Write fft_record.txt and fft.raw of a fake run to folder.
 
-    drop names a vector to leave out, and swap a point whose time is
-    exchanged with the next one's.
+    drop names a vector to leave out, swap a point whose time is exchanged
+    with the next one's, and ben_low a (start, stop) stretch in s where ben
+    is at 0 V.
     """
     (folder / "fft_record.txt").write_text(RECORD + "\n")
 
@@ -81,6 +82,12 @@ def write_run(folder, drop=None, swap=None):
              "v(trk)": np.interp(time, clock_time, trk),
              "v(hld)": np.interp(time, clock_time, hld),
              "i(vdd)": np.full(time.size, SUPPLY_AMPERES)}
+    waves["v(ben)"] = np.full(time.size, VDD)
+    if ben_low:
+        time = np.unique(np.concatenate((time, ben_low)))
+        waves = {name: np.interp(time, waves["time"], values) for name, values in waves.items() if name != "time"}
+        waves["time"] = time
+        waves["v(ben)"][(time >= ben_low[0]) & (time <= ben_low[1])] = 0.0
     if drop:
         del waves[drop]
     if swap is not None:
@@ -293,3 +300,24 @@ def test_main_with_raw_file_lacking_trk_exits_1(monkeypatch, capsys, tmp_path):
     code, out, err = run_main(monkeypatch, capsys, write_run(tmp_path, drop="v(trk)"))
     assert code == 1 and out == ""
     assert "'v(trk)'" in err
+
+
+# Record taken with the bootstrap enabled
+
+@pytest.mark.parametrize("ben_low, fails", [
+    ((0.0, 0.89e-6), False), ((0.0, 0.91e-6), True), ((4.0e-6, 4.01e-6), True), ((7.35e-6, 7.4e-6), False),
+], ids=["low until just before the record", "low into the record", "dip inside", "low after the last read"])
+def test_ben_low_inside_the_record_fails(tmp_path, ben_low, fails):
+    print(f"ben at 0 V from {ben_low[0] * 1e6:g} to {ben_low[1] * 1e6:g} us")
+    folder = write_run(tmp_path, ben_low=ben_low)
+    if fails:
+        with pytest.raises(ValueError, match="ben is low"):
+            fft.figures(folder, VDD)
+    else:
+        assert len(fft.figures(folder, VDD)) == 5
+
+
+def test_raw_file_without_ben_fails(tmp_path):
+    print("fft.raw without v(ben)")
+    with pytest.raises(ValueError, match="no vector 'v\\(ben\\)'"):
+        fft.figures(write_run(tmp_path, drop="v(ben)"), VDD)

@@ -122,10 +122,30 @@ def read_run(folder, vectors=("time", "v(vout)")):
     return record, waves, samples
 
 
+def check_enabled(time, ben, vdd, start, stop):
+    """Raise ValueError unless ben stays above half of vdd from start to stop.
+
+    A record taken with ben low holds no sample, and its figures would read
+    as a poor switch rather than a clock that did not run.
+    """
+    inside = (time >= start) & (time <= stop)
+    low = np.flatnonzero(inside & (ben <= vdd / 2))
+    if not np.any(inside):
+        raise ValueError(f"the waves hold no point from {start:.4g} to {stop:.4g} s")
+    if low.size:
+        raise ValueError(f"ben is low at {time[low[0]]:.4g} s inside the record, so the clock did not run "
+                         f"as the deck asks")
+
+
 def figures(folder, vdd):
     """Return the figures of one run in folder as a list of (name, value)."""
-    record, waves, samples = read_run(folder, ("time", "v(vout)", "v(trk)", "v(hld)", "i(vdd)"))
+    record, waves, samples = read_run(folder, ("time", "v(vout)", "v(trk)", "v(hld)", "v(ben)", "i(vdd)"))
     time = waves["time"]
+
+    # Bootstrap enabled through the record
+    first = record["first_sample"] - record["period"]
+    last = record["first_sample"] + (record["samples"] - 1) * record["period"] + record["read_offset"]
+    check_enabled(time, waves["v(ben)"], vdd, first, last)
 
     # Spectrum of the held samples
     result = spectrum.analyze(samples, record["cycles"])

@@ -30,6 +30,20 @@ capacitance and sets the noise source to the result. The transient writes
 `fft.raw` with v(vout), v(vin), v(trk), v(hld), v(ben) and i(vdd), and
 `fft_record.txt` with the record description. The post script
 `simtah.benches.fft` reads both.
+It fails when ben is at or below half of vdd at any point from one sample
+period before the first sample to the last read instant, since such a
+record holds no sample.
+
+Of eleven runs of the fft decks at tt and 27 C in the work tree between
+19:31 and 19:47 UTC, while another clone ran `.ci/run` on two other cores,
+five left ben at 0 V through the whole transient, with trk and hld still
+switching, sfdr near 30 dB and `idd_ua` 0.0044. Four of the five ran under
+`signoff sim`, three with the CI deck and one with `fft_full_quiet`, and
+one ran the same CI deck by hand. The same CI deck gave a running clock in
+nine later runs, by `signoff sim` and by hand, and every `.ci/run` of the
+day met sfdr at all points. The cause is not found (SD-16 of the design
+review). The check above makes such a run fail instead of printing its
+figures.
 
 ## Figures
 
