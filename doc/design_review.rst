@@ -828,8 +828,9 @@ Severity
        of supply, and extraction slows the start rather than using margin.
      - low
      - The datasheet states the supply range that the margin covers.
-     - The supply range from the start-up repair (issue 31), stated in the
-       datasheet (step 7). Open.
+     - The README and doc/soa.md state that the ratings are met at 3.3 V
+       and exceeded about 0.15 V above it, so the block is rated at 3.3 V
+       only. Done.
    * - DR-60
      - The nfet_g5v0d10v5 bins of the kit's model meet at 5 um, with vth0
        0.715 V below and 0.880 V above. A 5.0 um finger that extracts a hair

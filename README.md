@@ -7,7 +7,8 @@ bootstrapped switch, the MIM hold capacitor or the guard rings on every chip.
 
 The first block is a single-ended bootstrapped track-and-hold (`tah`) that
 samples a 2 Vpp input at 10 MS/s onto a 2 pF MIM hold capacitor from a 3.3 V
-supply. Its specification is `signoff/tah.limits.toml`. A digital clock model
+supply. The device ratings are met at 3.3 V and are exceeded about 0.15 V
+above it. Its specification is `signoff/tah.limits.toml`. A digital clock model
 in `rtl/` drives it in the benches.
 
 ## Commands
