@@ -828,9 +828,8 @@ Severity
        of supply, and extraction slows the start rather than using margin.
      - low
      - The datasheet states the supply range that the margin covers.
-     - The README and doc/soa.md state that the ratings are met at 3.3 V
-       and exceeded about 0.15 V above it, so the block is rated at 3.3 V
-       only. Done.
+     - The README and doc/soa.md state the supply at which the ratings
+       hold, and that the block is rated at 3.3 V only. Done.
    * - DR-60
      - The nfet_g5v0d10v5 bins of the kit's model meet at 5 um, with vth0
        0.715 V below and 0.880 V above. A 5.0 um finger that extracts a hair

@@ -188,16 +188,15 @@ from the floors gives the same least margin on XKA.
 
 Both rows pass at every point. The least margin is on the gate-to-body
 pair of XKA, whose gate is pgb, 4.7817 V against 5.0 V at ss and -40 C.
+The margin is set by the kick of the booster, and doc/attempts.md gives the
+trade between it and the start-up. The stand-ins on pg and pgb lower the
+kick, so the margin grows with them.
 
 These figures hold at 3.3 V. pg and pgb move about 1.4 V per volt of
 supply, so the least margin of 0.2183 V at ss and -40 C is used up about
 0.15 V above 3.3 V. A supply of 3.3 V plus 5 or 10 percent puts the gates
 of XKA, XKB and XPR beyond their 5.0 V rating, so the block is rated at
 3.3 V only.
-
-The margin is set by the kick of the booster, and doc/attempts.md gives the
-trade between it and the start-up. The stand-ins on pg and pgb lower the
-kick, so the margin grows with them.
 
 The largest forward bias, 0.344 V at ss and 125 C, is the output of the
 inverter that delays ben, bend, rising above vdd as ben falls in a reset,
